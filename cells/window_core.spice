@@ -23,22 +23,30 @@
 * copy's drain X near the input diode's voltage. The MOS capacitor on G3 sets
 * the loop's dominant pole so that the margin holds at the floor current.
 .subckt mirror_out_p OUT G AVDD AVSS NBIAS
-XM2 X G AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; copy, equal to the input diode
-XM3 OUT G3 X AVDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; cascode, low Vdsat
-XM4 G3 X AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; amplifier, Vgs near the diode's
+XM2 X G AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 ; copy, equal to the input diode
+XM3 OUT G3 X AVDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 ; cascode, low threshold so G3 stays above M5's Vdsat at ss_cold
+VLOOP X SENSE 0 ; loop-break point for the stability bench, a wire otherwise
+XM4 G3 SENSE AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; amplifier, Vgs near the diode's
 XM5 G3 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 uA amplifier load
-XCC G3 AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; compensation, about 130 fF
+XCC G3 AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, about 260 fF
 CW1 X AVSS 5f ; wiring
 .ends mirror_out_p
 
 .subckt mirror_out_n OUT G AVDD AVSS PBIAS
-XM2 X G AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; copy, equal to the input diode
+XM2 X G AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; copy, equal to the input diode
 XM3 OUT G3 X AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; cascode, low Vdsat
-XM4 G3 X AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; amplifier, Vgs near the diode's
+VLOOP X SENSE 0 ; loop-break point for the stability bench, a wire otherwise
+XM4 G3 SENSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; amplifier, Vgs near the diode's
 XM5 G3 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.3 ps=2.3 ; 1 uA amplifier load
-XCC G3 AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; compensation, about 130 fF
+XCC G3 AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, about 260 fF, the n loops have 17 dB more gain
 CW1 X AVSS 5f ; wiring
 .ends mirror_out_n
+
+* P-MIRROR SUPPLY SWITCH
+* Every low-threshold p device of the mirrors sits on AVDDP, so in power-down
+* one standard-threshold switch cuts all their leakage paths.
+XHDR AVDDP PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; L of 0.5 for low leakage, about 5 mV drop
+CWH AVDDP AVSS 50f
 
 * N INPUT PAIR
 XN1A DN1A VHOLD TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; few um2, keeps the DAC load low
@@ -46,8 +54,8 @@ XN1B DN1B VDAC TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd
 XTN1 TN1 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 ad=1.39 as=1.39 pd=10.2 ps=10.2 ; 12 uA tail
 
 * P INPUT PAIR
-XP1A DP1A VHOLD TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; well at AVDD, body effect lifts the source
-XP1B DP1B VDAC TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XP1A DP1A VHOLD TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; well at AVDD, body effect lifts the source
+XP1B DP1B VDAC TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XTP1 TP1 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=9.6 L=2 ad=2.78 as=2.78 pd=19.8 ps=19.8 ; 12 uA tail
 
 * N OFFSET PAIR
@@ -59,44 +67,44 @@ XDTN2 GTN2 GTN2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6
 XFTN2 GTN2 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; removes the two input floors
 
 * P OFFSET PAIR
-XP2A DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=40 L=7 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; same W/L as p1, 280 um2
-XP2B DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=40 L=7 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTP2 TP2 GTP2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XDTP2 GTP2 GTP2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; turnaround of the p1 copies
+XP2A DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=80 L=7 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; same W/L as p1, 560 um2
+XP2B DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=80 L=7 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XTP2 TP2 GTP2 AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XDTP2 GTP2 GTP2 AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; turnaround of the p1 copies, low threshold so GTP2 stays above the cascodes at ss_cold
 XFTP2 GTP2 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; removes the two input floors
 
 * P-TYPE MIRROR INPUTS, N-PAIR CURRENTS
 * Low-threshold diodes keep the n pairs saturated with their gates at VREF.
-XIN1A DN1A DN1A AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XIN1B DN1B DN1B AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XIN2A DN2A DN2A AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XIN2B DN2B DN2B AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XIN1A DN1A DN1A AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XIN1B DN1B DN1B AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XIN2A DN2A DN2A AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XIN2B DN2B DN2B AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
 XFN1A DN1A NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 1.25 uA floor
 XFN1B DN1B NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XFN2A DN2A NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XFN2B DN2B NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * N-TYPE MIRROR INPUTS, P-PAIR CURRENTS
-XIP1A DP1A DP1A AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XIP1B DP1B DP1B AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XIP2A DP2A DP2A AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XIP2B DP2B DP2B AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XIP1A DP1A DP1A AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XIP1B DP1B DP1B AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XIP2A DP2A DP2A AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+XIP2B DP2B DP2B AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
 XFP1A DP1A PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; 1.25 uA floor
 XFP1B DP1B PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XFP2A DP2A PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XFP2B DP2B PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * COPIES OF THE N-PAIR CURRENTS
-XON1A_L LP DN1A AVDD AVSS NBIAS mirror_out_p
-XON1A_R RP DN1A AVDD AVSS NBIAS mirror_out_p
-XON1A_T GTN2 DN1A AVDD AVSS NBIAS mirror_out_p
-XON1B_L LM DN1B AVDD AVSS NBIAS mirror_out_p
-XON1B_R RM DN1B AVDD AVSS NBIAS mirror_out_p
-XON1B_T GTN2 DN1B AVDD AVSS NBIAS mirror_out_p
-XON2A_L LP DN2A AVDD AVSS NBIAS mirror_out_p
-XON2A_R RM DN2A AVDD AVSS NBIAS mirror_out_p
-XON2B_L LM DN2B AVDD AVSS NBIAS mirror_out_p
-XON2B_R RP DN2B AVDD AVSS NBIAS mirror_out_p
+XON1A_L LP DN1A AVDDP AVSS NBIAS mirror_out_p
+XON1A_R RP DN1A AVDDP AVSS NBIAS mirror_out_p
+XON1A_T GTN2 DN1A AVDDP AVSS NBIAS mirror_out_p
+XON1B_L LM DN1B AVDDP AVSS NBIAS mirror_out_p
+XON1B_R RM DN1B AVDDP AVSS NBIAS mirror_out_p
+XON1B_T GTN2 DN1B AVDDP AVSS NBIAS mirror_out_p
+XON2A_L LP DN2A AVDDP AVSS NBIAS mirror_out_p
+XON2A_R RM DN2A AVDDP AVSS NBIAS mirror_out_p
+XON2B_L LM DN2B AVDDP AVSS NBIAS mirror_out_p
+XON2B_R RP DN2B AVDDP AVSS NBIAS mirror_out_p
 
 * COPIES OF THE P-PAIR CURRENTS
 XOP1A_L LP DP1A AVDD AVSS PBIAS mirror_out_n

@@ -1,0 +1,78 @@
+PDK_ROOT ?= /opt/pdk
+LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+BUILD    := build
+RTL      := rtl/ennbisect_control.sv
+IVERILOG := iverilog -g2012 -Wall
+VVP      := vvp -N
+NGSPICE  := ngspice -b
+
+# The stock sky130hd flow keeps probe and multi-supply (lpflow) cells out.
+DONT_USE := -dont_use sky130_fd_sc_hd__probe* -dont_use sky130_fd_sc_hd__lpflow_*
+
+.PHONY: all cosim test-logic test-cosim test-gates synth clean
+
+all: test-logic synth
+
+# D_COSIM
+cosim: $(BUILD)/cosim/ennbisect_control.vvp
+
+$(BUILD)/cosim/ennbisect_control.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $(RTL)
+
+# ngspice waits forever when the co-simulator cannot start, and it only warns
+# when the port counts differ, so both are turned into failures here.
+test-cosim: cosim
+	timeout 300 $(NGSPICE) tests/logic/cosim_smoke.sp > $(BUILD)/cosim/cosim_smoke.log 2>&1
+	@! grep -i 'mismatched' $(BUILD)/cosim/cosim_smoke.log
+	@grep -E '^(code|decisions) = ' $(BUILD)/cosim/cosim_smoke.log
+
+# LOGIC TESTS
+$(BUILD)/logic/control_tb.vvp: $(RTL) tests/logic/ennbisect_control_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/logic/reset_tb.vvp: $(RTL) tests/logic/ennbisect_control_reset_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+test-logic: $(BUILD)/logic/control_tb.vvp $(BUILD)/logic/reset_tb.vvp
+	$(VVP) $(BUILD)/logic/control_tb.vvp
+	$(VVP) $(BUILD)/logic/reset_tb.vvp
+
+# SYNTHESIS
+synth: $(BUILD)/synth/ennbisect_control.v
+
+$(BUILD)/synth/ennbisect_control.v: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang $(RTL); \
+	    synth -top ennbisect_control -flatten; \
+	    dfflibmap -liberty $(LIBERTY) $(DONT_USE); \
+	    abc -liberty $(LIBERTY) $(DONT_USE); \
+	    opt_clean -purge; \
+	    check -assert; \
+	    select -assert-none t:\$$*; \
+	    tee -q -o $(BUILD)/synth/stat.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr $@.tmp"
+	mv $@.tmp $@
+	@awk '$$NF == "cells" { print "cells = " $$1 }' $(BUILD)/synth/stat.txt
+
+# Runs the same testbenches on the mapped netlist with the kit's cell models,
+# one unit delay a cell, so the checks wait 20 ns after each clock edge.
+GATE_SOURCES := $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+GATE_FLAGS   := -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+test-gates: $(BUILD)/synth/ennbisect_control.v
+	@mkdir -p $(BUILD)/gates
+	iverilog -g2012 $(GATE_FLAGS) -Pennbisect_control_tb.SETTLE=20 \
+	    -o $(BUILD)/gates/control_tb.vvp $(GATE_SOURCES) $< tests/logic/ennbisect_control_tb.sv
+	iverilog -g2012 $(GATE_FLAGS) -Pennbisect_control_reset_tb.SETTLE=20 \
+	    -o $(BUILD)/gates/reset_tb.vvp $(GATE_SOURCES) $< tests/logic/ennbisect_control_reset_tb.sv
+	$(VVP) $(BUILD)/gates/control_tb.vvp
+	$(VVP) $(BUILD)/gates/reset_tb.vvp
+
+clean:
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/synth $(BUILD)/gates

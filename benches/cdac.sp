@@ -1,0 +1,93 @@
+ennbisect cdac codes with the comparator load
+.param lsb={vref/256}
+
+* SUPPLIES AND REFERENCE
+VDD avdd 0 {vdd}
+VREFS vref_src 0 {vref}
+RREF vref_src vref 10
+VPD pd 0 0
+
+* BENCH BIAS
+* bench bias; the bias cell replaces it in the converter
+INB avdd nbias 5u
+XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IPB pbias 0 5u
+XPB pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* COMPARATOR INPUTS
+VHOLD vhold 0 0.75
+VOFFNM offn_m 0 {vref-lsb/2}
+VOFFPP offp_p 0 {lsb/2}
+
+* RESET AND CODES
+* Reset until 100 ns, then codes 1, 127, 128, 254 and 255 every 100 ns.
+VRST dac_rst 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+VB7 b7 0 PWL(0 0 300n 0 301n {vdd})
+VB6 b6 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
+VB5 b5 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
+VB4 b4 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
+VB3 b3 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
+VB2 b2 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
+VB1 b1 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
+VB0 b0 0 PWL(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd})
+
+XDAC b7 b6 b5 b4 b3 b2 b1 b0 dac_rst vdac vref avdd 0 cdac
+XWC vdac vhold vref offn_m offp_p 0 nbias pbias pd lp lm rp rm avdd 0 window_core
+
+* OUTPUT-STAGE GATES
+CLP lp 0 10f
+CLM lm 0 10f
+CRP rp 0 10f
+CRM rm 0 10f
+
+.control
+save vdac vref_src xdac.lsb_top xdac.enable avdd
+tran 0.05n 600n
+
+* CODES
+let lsb_v = v(vref_src)[0]/256
+let worst = 0
+let codes = vector(5)
+let codes[0] = 1
+let codes[1] = 127
+let codes[2] = 128
+let codes[3] = 254
+let codes[4] = 255
+let k = 0
+foreach code 1 127 128 254 255
+  let t_meas = 195e-9 + k*100e-9
+  let vd = 1e3
+  meas tran vd find v(vdac) at=$&t_meas
+  let err = (vd - codes[k]*lsb_v)/lsb_v
+  echo "vdac_$code = $&vd"
+  echo "err_{$code}_lsb = $&err"
+  if abs(err) > abs(worst)
+    let worst = err
+  end
+  let k = k + 1
+end
+echo "worst_err_lsb = $&worst"
+
+* TOP-PLATE RELEASE
+* The LSB node is read when ENABLE rises, before any bottom plate moves.
+let t_enable = 1
+let vdd_half = v(avdd)[0]/2
+meas tran t_enable when v(xdac.enable)=$&vdd_half rise=1
+let delay = (t_enable - 100.5e-9)*1e9
+echo "enable_delay_ns = $&delay"
+let vl = 1e3
+meas tran vl find v(xdac.lsb_top) at=$&t_enable
+let vl_mv = vl*1e3
+echo "vlsb_release_mv = $&vl_mv"
+
+* SETTLING FROM 127 TO 128
+let vfinal = 1e3
+meas tran vfinal find v(vdac) at=395n
+let band = 0.1*lsb_v
+let settle_error = abs(v(vdac) - vfinal)
+let t_settle = 1
+meas tran t_settle when settle_error=$&band cross=last from=301n to=395n
+let settle = (t_settle - 300.5e-9)*1e9
+echo "settle_ns = $&settle"
+.endc
+.end

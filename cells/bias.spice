@@ -1,0 +1,63 @@
+.subckt bias PD NBIAS PBIAS AVDD AVSS
+
+* PD INVERTER
+XIP PDB PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; L=0.5, a 0.15 pfet leaks 37 nA at ff_hot
+XIN PDB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CONSTANT-GM CORE
+* Low-threshold mirror pfets leave headroom for XMN1 at ss_cold, where a
+* standard pfet diode at this density needs 1.37 V of the 1.62 V supply.
+XSC VC PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cuts the lvt leakage path in power-down
+XMP1 PBL PBL VC AVDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA
+XMP2 NBIAS PBL VC AVDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 PBL NBIAS NS AVSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K = 4
+XR NS AVSS AVSS sky130_fd_pr__res_high_po_0p35 l=40 ; about 40 kOhm
+XMN2 NBIAS NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of the W2/L2 5 uA diode
+
+* START-UP
+* XCK kicks SU high on the PD edge so that the core starts without waiting for
+* the weak pull-up. XSD releases SU once NBIAS is up.
+XSW1 SA PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW2 SU NBIAS SA AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, off once NBIAS is up
+XSD SU NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP SU PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS PBL SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 PBR SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK PDB SU sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* PBIAS REFERENCE
+XRS PBR NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.5 uA
+XRD PBR PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of the W4/L2 5 uA diode
+
+* PBIAS BUFFER
+* The lvt pair compares PBIAS with PBR. Y drives the pull-down XPD, and the
+* resistor under XDY lets Y rise far above its quiescent level, so XPD sinks
+* well over 100 uA while PBIAS slews down from AVDD after power-down.
+XMT T PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.2 L=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; 1.5 uA tail
+XMA DA PBIAS T AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB DB PBR T AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDA DA DA AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB DB DB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the pair's drains equal
+XBL DA PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeps DA near threshold while side A is off
+XMY Y DA AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF Y PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; half the tail plus the Y diode current
+XDY Y Y YS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRY YS AVSS AVSS sky130_fd_pr__res_high_po_0p35 l=250 ; about 230 kOhm
+XPD PBIAS Y AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPU PBIAS PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.9 L=2 ad=0.26 as=0.26 pd=2.38 ps=2.38 ; 1.1 uA pull-up
+
+* POWER-DOWN CLAMPS
+XPN NBIAS PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL PBL PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR PBR PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPP PBIAS PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPY Y PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+CW1 PBL AVSS 5f
+CW2 PBR AVSS 10f
+CW3 T AVSS 5f
+CW4 DA AVSS 5f
+CW5 Y AVSS 5f
+CW6 SU AVSS 2f
+.ends bias

@@ -1,0 +1,120 @@
+.subckt cdac B7 B6 B5 B4 B3 B2 B1 B0 DAC_RST VDAC VREF AVDD AVSS
+
+* ENABLE DELAY
+* The bottom plates wait for ENABLE, three long inverters behind DAC_RST, so
+* that both top plates are released before any plate moves. The delay is about
+* 3.4 ns at tt and 5.2 ns at ss_cold.
+XD1P DELAY1 DAC_RST AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1N DELAY1 DAC_RST AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 sets about 1 ns a stage
+XD2P DELAY2 DELAY1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD2N DELAY2 DELAY1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD3P ENABLE DELAY2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD3N ENABLE DELAY2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives 16 gate inputs
+
+* TOP-PLATE RESET
+XRM VDAC DAC_RST AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRL LSB_TOP DAC_RST AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps Cp_L and injection small
+
+* BOTTOM-PLATE DRIVERS
+* Each plate follows Bi AND ENABLE, switching between VREF and AVSS.
+XG7PA GATE7 B7 AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG7PB GATE7 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG7NA GATE7 B7 STACK7 AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG7NB STACK7 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP7 PLATE7 GATE7 VREF AVDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 3.2 pF plate, 0.1 LSB in 10 ns at ss_cold
+XN7 PLATE7 GATE7 AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XG6PA GATE6 B6 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG6PB GATE6 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG6NA GATE6 B6 STACK6 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG6NB STACK6 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP6 PLATE6 GATE6 VREF AVDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN6 PLATE6 GATE6 AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG5PA GATE5 B5 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5PB GATE5 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5NA GATE5 B5 STACK5 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5NB STACK5 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP5 PLATE5 GATE5 VREF AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5 PLATE5 GATE5 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG4PA GATE4 B4 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4PB GATE4 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4NA GATE4 B4 STACK4 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4NB STACK4 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 PLATE4 GATE4 VREF AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 PLATE4 GATE4 AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3PA GATE3 B3 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3PB GATE3 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3NA GATE3 B3 STACK3 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3NB STACK3 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 PLATE3 GATE3 VREF AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; LSB half, weight divided by 16
+XN3 PLATE3 GATE3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG2PA GATE2 B2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG2PB GATE2 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG2NA GATE2 B2 STACK2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG2NB STACK2 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 PLATE2 GATE2 VREF AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 PLATE2 GATE2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1PA GATE1 B1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1PB GATE1 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1NA GATE1 B1 STACK1 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1NB STACK1 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 PLATE1 GATE1 VREF AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 PLATE1 GATE1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XG0PA GATE0 B0 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG0PB GATE0 ENABLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG0NA GATE0 B0 STACK0 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG0NB STACK0 ENABLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP0 PLATE0 GATE0 VREF AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN0 PLATE0 GATE0 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MSB ARRAY
+XC7_0 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; unit Cu, 400 fF
+XC7_1 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC7_2 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC7_3 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC7_4 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC7_5 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC7_6 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC7_7 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC6_0 VDAC PLATE6 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC6_1 VDAC PLATE6 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC6_2 VDAC PLATE6 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC6_3 VDAC PLATE6 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC5_0 VDAC PLATE5 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC5_1 VDAC PLATE5 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC4_0 VDAC PLATE4 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* LSB ARRAY AND TERMINATION
+XC3_0 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_1 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_2 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_3 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_4 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_5 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_6 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC3_7 LSB_TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC2_0 LSB_TOP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC2_1 LSB_TOP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC2_2 LSB_TOP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC2_3 LSB_TOP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC1_0 LSB_TOP PLATE1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC1_1 LSB_TOP PLATE1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XC0_0 LSB_TOP PLATE0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCT LSB_TOP AVSS sky130_fd_pr__cap_mim_m3_1 w=10.47 l=10.47 ; Cu - 16 Cp - Cp_L, 225 fF
+
+* BRIDGE
+XCB VDAC LSB_TOP sky130_fd_pr__cap_mim_m3_1 w=14.57 l=14 ; (16/15)(Cu - Cp) with Cp near 10 fF
+
+* WIRE LOADS
+CWM VDAC AVSS 6f ; with the comparator gates, Cp near 10 fF
+CWL LSB_TOP AVSS 8f
+CWB LSB_TOP AVSS 7f ; bridge bottom plate
+CWP0 PLATE0 AVSS 7f
+CWP1 PLATE1 AVSS 14f
+CWP2 PLATE2 AVSS 28f
+CWP3 PLATE3 AVSS 56f
+CWP4 PLATE4 AVSS 7f
+CWP5 PLATE5 AVSS 14f
+CWP6 PLATE6 AVSS 28f
+CWP7 PLATE7 AVSS 56f
+CWE ENABLE AVSS 20f
+.ends cdac

@@ -1,0 +1,278 @@
+`timescale 1ns/1ps
+
+module ennbisect_control_tb;
+
+    localparam int PERIOD = 100;
+    parameter int SETTLE = 1;   // check delay after a clock edge, ns
+
+    // Levels are in thousandths of an LSB, so every threshold is exact.
+    localparam int IDEAL     = 0;
+    localparam int ALL_LOW   = 1;   // HL low, HR high
+    localparam int ALL_HIGH  = 2;   // HL and HR high
+    localparam int ALTERNATE = 3;   // both high, then both low, and so on
+
+    logic       CLK = 1'b0;
+    logic       RST_N = 1'b0;
+    logic       PD = 1'b0;
+    logic       START = 1'b0;
+    logic       HL, HR;
+    logic       SAMPLE, DAC_RST, EOC, BUSY;
+    logic [7:0] B, D;
+
+    int level = 0;
+    int mode = IDEAL;
+    int index = 0;
+    int failures = 0;
+    int reference_mid [0:7];
+
+    ennbisect_control dut (
+        .CLK(CLK), .RST_N(RST_N), .PD(PD), .START(START), .HL(HL), .HR(HR),
+        .SAMPLE(SAMPLE), .DAC_RST(DAC_RST), .B(B), .D(D), .EOC(EOC), .BUSY(BUSY)
+    );
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // WINDOW
+    function automatic logic [1:0] window(input int window_mode, input int vin,
+                                          input int mid, input int step);
+        case (window_mode)
+            IDEAL:    return {vin > mid * 1000 - 500, vin > mid * 1000 + 500};
+            ALL_LOW:  return 2'b01;
+            ALL_HIGH: return 2'b11;
+            default:  return (step % 2 == 0) ? 2'b11 : 2'b00;
+        endcase
+    endfunction
+
+    always_comb {HL, HR} = window(mode, level, int'(B), index);
+
+    // REFERENCE
+    task automatic reference(input int window_mode, input int vin,
+                             output int code, output int decisions);
+        int low, high, mid;
+        logic [1:0] answer;
+        low = 0;
+        high = 255;
+        code = -1;
+        decisions = 0;
+        for (int step = 0; step < 8 && code < 0; step++) begin
+            mid = (low + high) / 2;
+            reference_mid[step] = mid;
+            answer = window(window_mode, vin, mid, step);
+            decisions = step + 1;
+            if (answer == 2'b10)
+                code = mid;
+            else if (answer == 2'b11 && mid == 254)
+                code = 255;
+            else if (answer[1])
+                low = mid;
+            else
+                high = mid;
+        end
+        if (code < 0)
+            code = mid;
+    endtask
+
+    function automatic int ideal_code(input int vin);
+        int code;
+        code = (vin + 499) / 1000;
+        return (code > 255) ? 255 : code;
+    endfunction
+
+    task automatic check(input logic condition, input string message);
+        if (condition !== 1'b1) begin
+            failures++;
+            if (failures <= 20)
+                $display("FAIL at %0t: %s", $time, message);
+        end
+    endtask
+
+    task automatic check_idle(input string where);
+        check(SAMPLE === 1'b1 && DAC_RST === 1'b1 && B === 8'd0 && BUSY === 1'b0,
+              $sformatf("idle outputs %s (SAMPLE %b DAC_RST %b B %0d BUSY %b)",
+                        where, SAMPLE, DAC_RST, B, BUSY));
+    endtask
+
+    // CONVERSION
+    // Raises START at a falling edge and returns SETTLE ns after the end edge.
+    // With hold_start, START stays high so the next call starts at once.
+    // With busy_start, START stays high through the fifth decision.
+    time start_time, end_time;
+
+    task automatic convert(input int vin, input int window_mode, input bit hold_start,
+                           input bit busy_start, output int code, output int decisions);
+        int expected_code, expected_decisions;
+
+        reference(window_mode, vin, expected_code, expected_decisions);
+
+        @(negedge CLK);
+        level = vin;
+        mode = window_mode;
+        index = 0;
+        START = 1'b1;
+
+        @(posedge CLK);
+        start_time = $time;
+        #SETTLE;
+        check(BUSY === 1'b1 && SAMPLE === 1'b0 && DAC_RST === 1'b0 && EOC === 1'b0
+              && B === 8'd127, $sformatf("state after the start edge at level %0d", vin));
+        if (!hold_start && !busy_start)
+            START = 1'b0;
+
+        decisions = 0;
+        while (BUSY === 1'b1 && decisions < 12) begin
+            check(B === reference_mid[index[2:0]] && SAMPLE === 1'b0 && DAC_RST === 1'b0,
+                  $sformatf("midpoint %0d before decision %0d at level %0d, expected %0d",
+                            B, decisions + 1, vin, reference_mid[index[2:0]]));
+            @(posedge CLK);
+            decisions++;
+            #SETTLE;
+            index++;
+            if (busy_start && index == 5 && !hold_start)
+                START = 1'b0;
+        end
+        end_time = $time - SETTLE;
+
+        code = int'(D);
+        check(BUSY === 1'b0 && EOC === 1'b1,
+              $sformatf("end state at level %0d (BUSY %b EOC %b)", vin, BUSY, EOC));
+        check_idle($sformatf("after the end at level %0d", vin));
+        check(code == expected_code,
+              $sformatf("level %0d mode %0d gave code %0d, expected %0d",
+                        vin, window_mode, code, expected_code));
+        check(decisions == expected_decisions,
+              $sformatf("level %0d mode %0d took %0d decisions, expected %0d",
+                        vin, window_mode, decisions, expected_decisions));
+        if (window_mode == IDEAL)
+            check(code == ideal_code(vin),
+                  $sformatf("level %0d gave code %0d, ideal %0d", vin, code, ideal_code(vin)));
+    endtask
+
+    // TESTS
+    initial begin
+        int code, decisions, total, most, previous;
+
+        $timeformat(-9, 0, " ns", 0);
+
+        // reset
+        #(PERIOD + 20);
+        check_idle("in reset");
+        check(D === 8'd0 && EOC === 1'b0, "D and EOC in reset");
+        RST_N = 1'b1;
+        repeat (2) @(posedge CLK);
+        #SETTLE check_idle("after reset");
+
+        // every code centre
+        total = 0;
+        most = 0;
+        for (int k = 0; k < 256; k++) begin
+            convert(k * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+            check(code == k, $sformatf("code centre %0d gave %0d", k, code));
+            total += decisions;
+            if (decisions > most)
+                most = decisions;
+        end
+        check(most <= 8, $sformatf("%0d decisions at a code centre", most));
+        check(total == 1801, $sformatf("%0d decisions over the code centres, expected 1801", total));
+        $display("decisions_max = %0d", most);
+        $display("decisions_mean = %0.3f", total / 256.0);
+
+        // levels beside every threshold and above full scale
+        for (int k = 0; k < 256; k++) begin
+            convert(k * 1000 + 499, IDEAL, 1'b0, 1'b0, code, decisions);
+            convert(k * 1000 + 500, IDEAL, 1'b0, 1'b0, code, decisions);
+            convert(k * 1000 + 501, IDEAL, 1'b0, 1'b0, code, decisions);
+        end
+        convert(256000, IDEAL, 1'b0, 1'b0, code, decisions);
+        check(code == 255, "full scale");
+
+        // 255 rule and timeout
+        convert(0, ALL_HIGH, 1'b0, 1'b0, code, decisions);
+        check(code == 255 && decisions == 8, $sformatf("all high gave %0d in %0d", code, decisions));
+        convert(0, ALL_LOW, 1'b0, 1'b0, code, decisions);
+        check(code == 0 && decisions == 8, $sformatf("all low gave %0d in %0d", code, decisions));
+        convert(0, ALTERNATE, 1'b0, 1'b0, code, decisions);
+        check(code == 170 && decisions == 8, $sformatf("alternate gave %0d in %0d", code, decisions));
+
+        // back-to-back conversions with START held high
+        for (int n = 0; n < 3; n++) begin
+            previous = end_time;
+            convert(64000 + n * 37000, IDEAL, 1'b1, 1'b0, code, decisions);
+            if (n > 0)
+                check(start_time - previous == PERIOD,
+                      $sformatf("%0t ns of tracking between back-to-back conversions",
+                                start_time - previous));
+        end
+        @(posedge CLK);
+        #SETTLE check(BUSY === 1'b1, "conversion after START held high");
+        START = 1'b0;
+        while (BUSY === 1'b1)
+            @(posedge CLK) #SETTLE;
+
+        // START while busy
+        convert(0, IDEAL, 1'b0, 1'b1, code, decisions);
+        repeat (3) begin
+            @(posedge CLK);
+            #SETTLE check_idle("after a conversion with START held while busy");
+        end
+
+        // PD abort keeps D
+        convert(100000, IDEAL, 1'b0, 1'b0, code, decisions);
+        @(negedge CLK);
+        level = 200000;
+        START = 1'b1;
+        @(posedge CLK);
+        #SETTLE START = 1'b0;
+        repeat (3) @(posedge CLK);
+        @(negedge CLK) PD = 1'b1;
+        @(posedge CLK);
+        #SETTLE;
+        check_idle("after a PD abort");
+        check(EOC === 1'b0 && D === 8'd100, $sformatf("PD abort left EOC %b D %0d", EOC, D));
+
+        // PD in idle
+        @(negedge CLK) START = 1'b1;
+        repeat (3) begin
+            @(posedge CLK);
+            #SETTLE check_idle("with PD and START high");
+        end
+        @(negedge CLK);
+        START = 1'b0;
+        PD = 1'b0;
+        convert(200000, IDEAL, 1'b0, 1'b0, code, decisions);
+
+        // RST_N clears D, in idle and during a conversion
+        @(posedge CLK);
+        #(PERIOD / 4) RST_N = 1'b0;
+        #SETTLE;
+        check_idle("after RST_N in idle");
+        check(D === 8'd0 && EOC === 1'b0, $sformatf("RST_N in idle left D %0d EOC %b", D, EOC));
+        @(negedge CLK) RST_N = 1'b1;
+        convert(37000, IDEAL, 1'b0, 1'b0, code, decisions);
+        @(negedge CLK);
+        level = 150000;
+        START = 1'b1;
+        @(posedge CLK);
+        #SETTLE START = 1'b0;
+        repeat (2) @(posedge CLK);
+        #(PERIOD / 4) RST_N = 1'b0;
+        #SETTLE;
+        check_idle("after RST_N in a conversion");
+        check(D === 8'd0 && EOC === 1'b0, $sformatf("RST_N in a conversion left D %0d EOC %b", D, EOC));
+        @(negedge CLK) RST_N = 1'b1;
+        convert(150000, IDEAL, 1'b0, 1'b0, code, decisions);
+
+        $display("failures = %0d", failures);
+        if (failures > 0)
+            $stop(0);
+        $finish(0);
+    end
+
+    // WATCHDOG
+    initial begin
+        #(PERIOD * 100000);
+        $display("FAIL: testbench timed out");
+        $display("failures = %0d", failures + 1);
+        $stop(0);
+    end
+
+endmodule
