@@ -1,14 +1,15 @@
 .subckt sample_hold VIN SAMPLE VHOLD AVDD AVSS
 
 * GATE DRIVERS
+* L of 0.5 throughout: at L = 0.15 the off devices leak about 190 nA at ff_hot.
 * DUMMY_N comes from a third inverter so that the dummies turn on only after
 * the switch is off, which is when they must take up its channel charge.
-XI1P SAMPLE_B SAMPLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI1N SAMPLE_B SAMPLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2P GATE_N SAMPLE_B AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives XSN and XDP
-XI2N GATE_N SAMPLE_B AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI3P DUMMY_N GATE_N AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI3N DUMMY_N GATE_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P SAMPLE_B SAMPLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1N SAMPLE_B SAMPLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2P GATE_N SAMPLE_B AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives XSN and XDP
+XI2N GATE_N SAMPLE_B AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3P DUMMY_N GATE_N AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3N DUMMY_N GATE_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SWITCH
 * Low-threshold devices, because standard ones leave a dead band from 0.8 to
