@@ -32,7 +32,7 @@ VB1 b1 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
 VB0 b0 0 PWL(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd})
 
 XDAC b7 b6 b5 b4 b3 b2 b1 b0 dac_rst vdac vref avdd 0 cdac
-XWC vdac vhold vref offn_m offp_p 0 nbias pbias pd lp lm rp rm avdd 0 window_core
+XWC vdac vhold vref offn_m offp_p 0 nbias pbias pd 0 lp lm rp rm avdd 0 window_core
 
 * OUTPUT-STAGE GATES
 CLP lp 0 10f

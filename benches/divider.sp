@@ -20,7 +20,7 @@ VPD pd 0 PWL(0 {vdd} 200n {vdd} 201n 0)
 VCPD core_pd 0 0
 
 XDIV vref pd offn_p offn_m offp_p offp_m avdd 0 offset_divider
-XWC vdac vhold offn_p offn_m offp_p offp_m nbias pbias core_pd lp lm rp rm avdd 0 window_core
+XWC vdac vhold offn_p offn_m offp_p offp_m nbias pbias core_pd 0 lp lm rp rm avdd 0 window_core
 
 * OUTPUT-STAGE GATES
 CLP lp 0 10f

@@ -28,7 +28,7 @@ VSAMPLE sample 0 PWL(0 {vdd} 100n {vdd} 101n 0)
 VDAC vdac 0 PWL(0 0 105n 0 106n {decision})
 
 XSH vin sample vhold avdd 0 sample_hold
-XWC vdac vhold vref offn_m offp_p 0 nbias pbias pd lp lm rp rm avdd 0 window_core
+XWC vdac vhold vref offn_m offp_p 0 nbias pbias pd 0 lp lm rp rm avdd 0 window_core
 
 * OUTPUT-STAGE GATES
 CLP lp 0 10f

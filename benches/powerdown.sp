@@ -32,7 +32,7 @@ aout [sample_d dac_rst_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
 
 * CONVERTER
 .include cells/ennbisect_analog.spice
-XADC vin vref sample dac_rst b7 b6 b5 b4 b3 b2 b1 b0 pd hl hr avdd 0 ennbisect_analog
+XADC vin vref clk sample dac_rst b7 b6 b5 b4 b3 b2 b1 b0 pd hl hr avdd 0 ennbisect_analog
 
 .control
 save i(VDD) i(VREFS)

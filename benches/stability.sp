@@ -25,7 +25,7 @@ VDAC vdac 0 {vcm}
 VCM hcm 0 {vcm}
 VSW vhold hcm 0
 
-XC vdac vhold onp onm opp opm nbias pbias pd lp lm rp rm avdd 0 window_core
+XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core
 
 .control
 * Each latch is set at its own trip point, where its copies carry equal

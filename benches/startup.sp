@@ -5,6 +5,10 @@ bias and output stage start-up from a slow supply ramp and from PD falling
 .param pdfall=15u
 .param tstop=17u
 
+* Trapezoidal integration leaves a slow, false drift of a few uA in the
+* supply currents after each step, so gear is used.
+.option method=gear
+
 * SUPPLIES
 * Each block has its own AVDD source so that its current can be read alone.
 * All four follow the same ramp.
@@ -84,7 +88,10 @@ let off = off or (abs(inb - inb_ramp) gt 0.1 * abs(inb_ramp))
 let off = off or (abs(ipb - ipb_ramp) gt 0.1 * abs(ipb_ramp))
 let off = off and (time gt 1u) and (time lt 13u)
 let last = vecmax(off * time)
-let bias_ramp_ns = 1e9 * (last - ramp) * (last gt ramp)
+let bias_ramp_ns = 0
+if last gt ramp
+  let bias_ramp_ns = 1e9 * (last - ramp)
+end
 if vecmax(off * late) gt 0
   let bias_ramp_ns = 1e6
 end
@@ -95,7 +102,10 @@ let off = off or (abs(inb - inb_wake) gt 0.1 * abs(inb_wake))
 let off = off or (abs(ipb - ipb_wake) gt 0.1 * abs(ipb_wake))
 let off = off and (time gt pdfall)
 let last = vecmax(off * time)
-let bias_wake_ns = 1e9 * (last - pdfall) * (last gt pdfall)
+let bias_wake_ns = 0
+if last gt pdfall
+  let bias_wake_ns = 1e9 * (last - pdfall)
+end
 if vecmax(off * late) gt 0
   let bias_wake_ns = 1e6
 end
@@ -104,7 +114,10 @@ let late = time gt (13u - window)
 let off = abs(iout - iout_ramp) gt 0.1 * abs(iout_ramp)
 let off = off and (time gt 1u) and (time lt 13u)
 let last = vecmax(off * time)
-let out_ramp_ns = 1e9 * (last - ramp) * (last gt ramp)
+let out_ramp_ns = 0
+if last gt ramp
+  let out_ramp_ns = 1e9 * (last - ramp)
+end
 if vecmax(off * late) gt 0
   let out_ramp_ns = 1e6
 end
@@ -113,7 +126,10 @@ let late = time gt (tstop - window)
 let off = abs(iout - iout_wake) gt 0.1 * abs(iout_wake)
 let off = off and (time gt pdfall)
 let last = vecmax(off * time)
-let out_wake_ns = 1e9 * (last - pdfall) * (last gt pdfall)
+let out_wake_ns = 0
+if last gt pdfall
+  let out_wake_ns = 1e9 * (last - pdfall)
+end
 if vecmax(off * late) gt 0
   let out_wake_ns = 1e6
 end

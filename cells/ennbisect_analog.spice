@@ -1,4 +1,4 @@
-.subckt ennbisect_analog VIN VREF SAMPLE DAC_RST B7 B6 B5 B4 B3 B2 B1 B0 PD HL HR AVDD AVSS
+.subckt ennbisect_analog VIN VREF CLK SAMPLE DAC_RST B7 B6 B5 B4 B3 B2 B1 B0 PD HL HR AVDD AVSS
 
 * SAMPLER AND DAC
 XSH VIN SAMPLE VHOLD AVDD AVSS sample_hold
@@ -9,7 +9,7 @@ XDIV VREF PD OFFN_P OFFN_M OFFP_P OFFP_M AVDD AVSS offset_divider
 XBIAS PD NBIAS PBIAS AVDD AVSS bias
 
 * WINDOW COMPARATOR
-XCORE VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD LP LM RP RM AVDD AVSS window_core
+XCORE VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD CLK LP LM RP RM AVDD AVSS window_core
 XOUTL LP LM PD HL AVDD AVSS output_stage
 XOUTR RP RM PD HR AVDD AVSS output_stage
 

@@ -16,7 +16,7 @@
 * The p-pair currents are subtracted at the latch nodes over the latch floors
 * instead of being turned around, which saves eight mirror copies.
 
-.subckt window_core VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD LP LM RP RM AVDD AVSS
+.subckt window_core VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD CLK LP LM RP RM AVDD AVSS
 
 * REGULATED OUTPUTS
 * The cascode gate G3 is held by a one-transistor amplifier (M4) that keeps the
@@ -136,6 +136,29 @@ XLR3 RM RP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8
 XLR2 RM RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XLR4 RP RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
+* LATCH EQUALIZATION
+* A resolved latch swings about 0.7 V, and a decision near threshold moves it
+* by only a few mV/ns, so each latch is shorted for about 10 ns after every
+* rising clock edge, while the DAC settles, and starts the next decision from
+* balance. EQ = CLK AND NOT(CLK delayed). L of 0.5 and more keeps the gates'
+* power-down leakage low with the clock running.
+XEI1P CLKB CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEI1N CLKB CLK AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XED1P D1 CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; L of 2 sets about 2.5 ns a stage
+XED1N D1 CLKB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XED2P D2 D1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XED2N D2 D1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XED3P D3 D2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XED3N D3 D2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XED4P CLKD D3 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XED4N CLKD D3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN1P EQS CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; NOR of CLKB and CLKD
+XEN2P EQ CLKD EQS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XEN1N EQ CLKB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN2N EQ CLKD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEQL LP EQ LM AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 kOhm, shorts 200 fF in under 1 ns
+XEQR RP EQ RM AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * POWER-DOWN CLAMPS
 XPD1 LP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD2 LM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -161,4 +184,6 @@ CWL3 RP AVSS 10f
 CWL4 RM AVSS 10f
 CWT1 GTN2 AVSS 5f
 CWT2 GTP2 AVSS 5f
+CWE1 EQ AVSS 5f
+CWE2 CLKD AVSS 3f
 .ends window_core
