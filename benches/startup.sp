@@ -35,7 +35,7 @@ VONP onp 0 {vref}
 VONM onm 0 {vref-lsb/2}
 VOPP opp 0 {lsb/2}
 VOPM opm 0 0
-XW vdac vhold onp onm opp opm nbias pbias pd lp lm rp rm avddw 0 window_core
+XW vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avddw 0 window_core
 
 * OUTPUT STAGES
 XOL lp lm pd hl avddo 0 output_stage
