@@ -3,7 +3,8 @@ first conversion after power-down
 .param phase_ns=2
 .param expected={min(255, floor(vin*256/vref + 0.5))}
 .param half={vdd/2}
-.param wake={450n + phase_ns*1n}
+.param phase={phase_ns}
+.param wake={450n + phase*1n}
 
 * SUPPLIES
 VDD avdd 0 {vdd}

@@ -29,6 +29,9 @@ XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core
 
 .control
 dc VSW -0.012 0.012 0.0001
+* a crossing that is not found leaves a negative width
+let left = 1
+let right = -1
 meas dc left when v(lp)=v(lm) cross=1
 meas dc right when v(rp)=v(rm) cross=1
 let width = 1000*(right - left)
@@ -37,6 +40,8 @@ echo "width_mv = $&width"
 echo "midpoint_mv = $&midpoint"
 
 dc VSW 0.012 -0.012 -0.0001
+let left = 1
+let right = -1
 meas dc left when v(lp)=v(lm) cross=1
 meas dc right when v(rp)=v(rm) cross=1
 let width = 1000*(right - left)

@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures
+are from schematic runs of ``signoff sim`` unless stated otherwise.
+
+Window too wide near the bottom rail
+------------------------------------
+
+The first comparator gave a window of 12.1 mV at ff_hot with the common mode at
+0.1 V, against 6.7 mV at 0.75 V. At that level only the p pairs conduct, and p1
+(W 2, L 0.35) sat in triode: its source was 0.65 V, its drain 0.49 V on the
+n-type mirror diode, and its Vdsat 0.26 V. gm1p fell to two thirds of gm2p. At
+ss_cold the same happened to n2 at 1.4 V, whose drain on the p-type diode was
+below its source (width 4.3 mV).
+
+Fix: the mirror inputs and copies kept their area but took four times the W/L
+(nfet_01v8_lvt 32/2, pfet_01v8_lvt 64/1), which lowers each diode by about
+60 mV, and p1 and p2 doubled their W/L (4/0.35 and 80/7). The width at 0.1 V
+is now 9.85 mV at ff_hot and 6.72 mV at ss_cold. The window at 0 V and ff_hot is
+still 13.9 mV (see the pending list).
+
+Dead mirror loops at ss_cold
+----------------------------
+
+At ss_cold every p-type regulated copy had a loop gain of -40 to -60 dB. The
+standard-threshold cascode needed about 0.9 V of gate drive, so its gate had
+to sit below AVSS, and the amplifier's load device went into triode. The
+n-type copies feeding the p2 tail turnaround failed the same way because the
+standard pfet diode put the turnaround node at 0.42 V.
+
+Fix: low-threshold cascodes in the p-type copies and a low-threshold
+turnaround. To keep the power-down rule, every low-threshold p device of the
+mirrors now sits behind one standard-threshold header switch (W 40, L 0.5)
+that PD turns off. The worst margin is now 47 degrees (tt, 0.1 V).
+
+Mirror loop margin
+------------------
+
+The n-type loops have about 17 dB more gain than the p-type ones and showed 43
+to 51 degrees at tt. Their compensation capacitor was doubled to about 260 fF,
+and the p-type one raised to match after ff_hot at 0.1 V gave 44.8 degrees.
+
+Sampler dead band at ss_cold
+----------------------------
+
+The first sampler used standard-threshold switches. At ss_cold and 1.62 V
+neither device conducts between about 0.8 and 1.05 V, and a step from 1.5 V to
+0.75 V was acquired with an error of 20.8 LSB in one clock. Wider switches do
+not help, because the devices are below threshold.
+
+Fix: low-threshold switches with L of 0.35 (for low leakage in hold) at half
+the width (4 and 8 um), with dummies of 0.7 of the switch. Acquisition error
+is now 0.04 LSB at ss_cold and the worst pedestal 0.12 LSB at ff_hot.
+
+Power-down leakage of short logic devices
+-----------------------------------------
+
+A first power-down run at ff_hot drew 351 nA. Of this, 191 nA came from the
+sampler's drivers and 52 nA from the divider's PD inverter: an off
+pfet_01v8 with L of 0.15 leaks about 40 nA per um there. Every driver that is
+static in power-down now uses L of 0.5 or more.
+
+Latch memory between decisions
+------------------------------
+
+With the latches running freely, the first converter runs at tt gave errors
+of 2 LSB at five of 24 levels (0.15 V gave 28 instead of 26). A resolved latch
+swings about 0.7 V, and a decision 1 LSB from threshold moves it by only about
+2.5 mV/ns through some 200 fF, so the latch still held the previous decision
+100 ns after the DAC had moved.
+
+Fix: each latch is shorted by an nfet for about 10 ns after every rising clock
+edge, while the DAC settles, so every decision starts from balance. The pulse
+is made in the comparator from CLK and a delayed CLK, so window_core gained a
+CLK port. All 24 levels are then within 1 LSB at tt, ss_cold and ff_hot.
