@@ -11,9 +11,19 @@ NGSPICE  := ngspice -b
 # The stock sky130hd flow keeps probe and multi-supply (lpflow) cells out.
 DONT_USE := -dont_use sky130_fd_sc_hd__probe* -dont_use sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all cosim test-logic test-cosim test-gates synth clean
+.PHONY: all convert test cosim test-logic test-cosim test-gates synth clean
+
+VIN ?= 0.75
 
 all: test-logic synth
+
+# MAIN JOB
+# One conversion at the typical corner on the schematic.
+convert: cosim
+	signoff sim signoff/ennbisect.toml convert --corner tt --at vin=$(VIN) | grep -E '^convert'
+
+# TESTS
+test: test-logic test-cosim test-gates test-measure
 
 # D_COSIM
 cosim: $(BUILD)/cosim/ennbisect_control.vvp

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. A second review of the plan added three cases
+(R1 to R3). The table keeps each finding, the case that fails, its severity,
+the fix, and the test or run that covers it. Figures are from schematic runs
+of ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 8 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Input-pair gates load the DAC
+     - Input pairs as large as the offset pairs put about 6 pF on the 3.2 pF
+       MSB node, and code 127 gave 0.25 V.
+     - blocker
+     - Input pairs of a few um2 (n1 1/0.5, p1 4/0.35). The bridge and the LSB
+       termination are trimmed for about 10 fF on the MSB node.
+     - typ_code, code, code_mid, dac_error (cdac bench: VDAC at codes 1, 127,
+       128, 254 and 255 with window_core as load, worst error -0.10 LSB at
+       ff_hot).
+   * - DR2
+     - Hold kickback
+     - With large gates on VHOLD, 1.40625 V converted to 242.
+     - blocker
+     - Small input pairs, dummies at 0.7 of the switch.
+     - typ_code, code, hold_pedestal (hold bench, eleven levels, worst
+       0.12 LSB at ff_hot).
+   * - DR3
+     - Pairs in triode at the rails
+     - With standard-threshold mirror diodes VIN = 0 converted to 7.
+     - blocker
+     - Low-threshold mirror diodes at high W/L, offset pairs at the rails.
+     - code rows at 0, 0.005859, 1.488281, 1.494141 and 1.5 V; window_rails
+       (window at 0, 0.05, 1.45 and 1.5 V). Still open at ff_hot and 0 V,
+       where the window is 13.9 mV (listed as pending).
+   * - DR4
+     - Divider settling at wake-up
+     - Taps at one third and two thirds of VREF settled in about 1 us.
+     - blocker
+     - Taps at the rails, PD switch inside the string.
+     - divider_wake (5.5 ns at tt, 8.7 ns at ss_cold), wakeup_time and
+       wakeup_code at phase_ns = 98.
+   * - DR5
+     - Mirror speed, matching and power
+     - Mirrors sized for matching had time constants of 100 to 800 ns.
+     - blocker
+     - Tails of 12 uA, p-pair currents subtracted over latch floors, branch
+       table in the window_core notes. The latches are equalized after each
+       clock edge (see the failure notes).
+     - active_power, window_width with 30 samples, convert and wakeup rows.
+       The mismatch part is judged only once the comparator is drawn.
+   * - DR6
+     - Low-threshold leakage in power-down
+     - About 17 low-threshold devices across a supply use up 200 nA.
+     - serious
+     - Every low-threshold p device of the mirrors sits behind one
+       standard-threshold header. Drivers that are static in power-down use
+       L of 0.5 or more.
+     - powerdown_current.
+   * - DR7
+     - Mirror loops at collapsed current
+     - Loops with 63 degrees at 10 uA had 0 to 14 degrees at the pairs'
+       cut-off.
+     - serious
+     - Floor currents in every mirror, larger compensation on the n-type
+       loops, low-threshold cascodes on the p-type copies.
+     - mirror_stability: each loop's margin and DC gain at 0.1, 0.75 and
+       1.4 V, with each latch at its own trip point.
+   * - DR8
+     - RST_N against the reset test
+     - D without reset gave eight unknown outputs.
+     - serious
+     - RST_N clears every register.
+     - ``make test-logic`` (reset test prints unknown_outputs = 0). The locked
+       logic rows are not built yet.
+   * - DR9
+     - Floating LSB top plate
+     - Residual charge on the LSB node gave about 1 LSB at VDAC.
+     - serious
+     - Reset switches on both top-plate nodes.
+     - cdac bench (LSB node voltage at release), code rows at 0.005859,
+       0.087891 and 0.09375 V.
+   * - DR10
+     - CI time
+     - 250 core-minutes of simulation.
+     - serious
+     - The model's agreement is to be computed in the convert runs. One
+       conversion takes about 8 s of one core at tt.
+     - The CI wall time, recorded in the closing note of each landing.
+   * - R1
+     - The first decision gets half a clock
+     - With the DAC enabled on the falling edge, code 125 could end at 127.
+     - serious
+     - The first code goes out with DAC_RST at E0 and the DAC delays its
+       bottom plates by three long inverters (3.4 ns at tt, 5.2 ns at
+       ss_cold), so the first decision has a whole clock.
+     - code_mid and wakeup_mid (codes 120 to 126).
+   * - R2
+     - No bench makes the sampler acquire in one clock
+     - At ss_cold a 1.5 V to 0.75 V step left 20.8 LSB with standard switches.
+     - serious
+     - Low-threshold switches (see the failure notes).
+     - The convert bench steps VIN from the farther rail one clock before E0
+       and back after it; hold_acquire.
+   * - R3
+     - The input-pair offset is not common
+     - The p1 and n1 offsets are independent, so the offset moves across
+       the range by about 1.5 LSB sigma.
+     - serious
+     - The window bench prints the midpoint of the two thresholds for every
+       sample and common mode.
+     - Not covered yet: the linearity model that must use the midpoints is
+       not built (listed as pending).
