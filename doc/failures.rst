@@ -74,3 +74,24 @@ Fix: each latch is shorted by an nfet for about 10 ns after every rising clock
 edge, while the DAC settles, so every decision starts from balance. The pulse
 is made in the comparator from CLK and a delayed CLK, so window_core gained a
 CLK port. All 24 levels are then within 1 LSB at tt, ss_cold and ff_hot.
+
+Slow and wide window under mismatch
+-----------------------------------
+
+The first window bench swept VHOLD by 12 mV each way and watched the latch
+nodes. With mismatch, one sample took a minute (the latch folds into a
+bistable region and every point needed gmin stepping), and some samples never
+crossed, because the input pairs' own offset (n1 is 0.5 um2, p1 1.4 um2)
+moves both thresholds by tens of mV. The bench now holds each latch at
+balance, as the equalization leaves it before every decision, measures the
+zero of the imbalance current, and sweeps 60 mV each way in 5 mV steps. A
+sample takes about 3 s.
+
+The window itself fails under mismatch. Eight samples at tt gave widths from
+-5.9 to 22.7 mV (sigma 6 to 9 mV) against the plan's 1 mV. The largest parts
+are estimated, not yet separated by simulation: the latch devices (nfet_01v8
+4/1, about 0.4 uA of imbalance per sigma against a signal of about 0.6 uA per
+LSB) and the low-threshold copies in weak inversion (about 2.7 % of 6 uA per
+sigma for the p-type copies). The fix needs larger latch and mirror devices
+at lower current density, or fewer and larger copies, within the 25 ns time
+constant. It is still open.
