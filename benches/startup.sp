@@ -29,6 +29,8 @@ XRP 0 pbias rps avddr sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 VRP avddr rps 0
 
 * COMPARATOR LOAD
+* CLK is held low, so the latches are never equalized and hold the window's
+* decision (HL high, HR low).
 VDAC vdac 0 0.75
 VHOLD vhold 0 0.75
 VONP onp 0 {vref}
@@ -44,7 +46,7 @@ CHL hl 0 5f ; logic input and wiring
 CHR hr 0 5f
 
 .control
-save i(vddb) i(vddo) i(vrn) i(vrp) v(hl) v(hr)
+save i(vddb) i(vddo) i(vrn) i(vrp)
 tran 1n 17u 0 2n
 
 let ramp = 10u

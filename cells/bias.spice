@@ -19,11 +19,11 @@ XMN2 NBIAS NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.
 * the weak pull-up. XSD releases SU once NBIAS is up.
 XSW1 SA PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSW2 SU NBIAS SA AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, off once NBIAS is up
-XSD SU NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD SU NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, holds SU up until NBIAS nears its final value at ss_cold
 XSP SU PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS PBL SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 PBR SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCK PDB SU sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCK PDB SU sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, lifts SU past 1.2 V at ss_cold
 
 * PBIAS REFERENCE
 XRS PBR NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.5 uA
@@ -44,6 +44,12 @@ XRF Y PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 p
 XDY Y Y YS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRY YS AVSS AVSS sky130_fd_pr__res_high_po_0p35 l=250 ; about 230 kOhm
 XPD PBIAS Y AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PBIAS slews down fast and undershoots, and XPU alone needs hundreds of ns
+* to pull it back. XUP pulls it up while the pair is well off balance the
+* other way. Near balance XZL outweighs XMZ, so Z stays high and XUP is off.
+XMZ Z DA AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of XMY
+XZL Z PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half of XRF
+XUP PBIAS Z AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPU PBIAS PBR AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.9 L=2 ad=0.26 as=0.26 pd=2.38 ps=2.38 ; 1.1 uA pull-up
 
 * POWER-DOWN CLAMPS
@@ -60,4 +66,5 @@ CW3 T AVSS 5f
 CW4 DA AVSS 5f
 CW5 Y AVSS 5f
 CW6 SU AVSS 2f
+CW7 Z AVSS 2f
 .ends bias
