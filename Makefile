@@ -86,3 +86,9 @@ test-gates: $(BUILD)/synth/ennbisect_control.v
 
 clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/synth $(BUILD)/gates
+
+# MEASUREMENT TESTS
+# The benches' own measurements on ideal stand-ins, without transistor models.
+.PHONY: test-measure
+test-measure: cosim
+	python3 tests/measure/check_benches.py

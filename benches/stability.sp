@@ -22,43 +22,19 @@ VOPM opm 0 0
 
 * INPUTS AT THE COMMON MODE
 VDAC vdac 0 {vcm}
-VCM hcm 0 {vcm}
-VSW vhold hcm 0
+VH vhold 0 {vcm}
 
 XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core
 
+* LATCHES AT THEIR TRIP POINT
+* The shorts hold each latch where its two sides carry equal currents, as the
+* equalization leaves it at the start of every decision.
+VEQL lp lm 0
+VEQR rp rm 0
+
 .control
-* Each latch is set at its own trip point, where its copies carry equal
-* currents, and each loop is broken at its own VLOOP: T = -v(x)/v(sense).
-dc VSW -0.012 0.012 0.0001
-meas dc left when v(lp)=v(lm) cross=1
-meas dc right when v(rp)=v(rm) cross=1
-set left = "$&left"
-set right = "$&right"
-
-alter VSW dc = $left
-foreach loop xon1a_l xon1b_l xon2a_l xon2b_l xop1a_l xop1b_l xop2a_l xop2b_l xon1a_t xon1b_t xop1a_t xop1b_t
-  alter @v.xc.{$loop}.vloop[acmag] = 1
-  ac dec 20 1k 10g
-  let gain = -v(xc.{$loop}.x)/v(xc.{$loop}.sense)
-  let gain_db = db(gain)
-  let phase_deg = 180/pi*cph(gain)
-  let dc_gain_db = gain_db[0]
-  let margin = -1
-  let unity = -1
-  meas ac unity when gain_db=0 fall=1
-  if unity gt 0
-    meas ac phase_unity find phase_deg at=unity
-    let margin = 180 + phase_unity
-  end
-  echo "loop $loop"
-  echo "dc_gain_db = $&dc_gain_db"
-  echo "phase_margin_deg = $&margin"
-  alter @v.xc.{$loop}.vloop[acmag] = 0
-end
-
-alter VSW dc = $right
-foreach loop xon1a_r xon1b_r xon2a_r xon2b_r xop1a_r xop1b_r xop2a_r xop2b_r
+* Each loop is broken at its own VLOOP: T = -v(x)/v(sense).
+foreach loop xon1a_l xon1b_l xon2a_l xon2b_l xop1a_l xop1b_l xop2a_l xop2b_l xon1a_t xon1b_t xop1a_t xop1b_t xon1a_r xon1b_r xon2a_r xon2b_r xop1a_r xop1b_r xop2a_r xop2b_r
   alter @v.xc.{$loop}.vloop[acmag] = 1
   ac dec 20 1k 10g
   let gain = -v(xc.{$loop}.x)/v(xc.{$loop}.sense)

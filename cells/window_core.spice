@@ -138,24 +138,19 @@ XLR4 RP RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8
 
 * LATCH EQUALIZATION
 * A resolved latch swings about 0.7 V, and a decision near threshold moves it
-* by only a few mV/ns, so each latch is shorted for about 10 ns after every
-* rising clock edge, while the DAC settles, and starts the next decision from
-* balance. EQ = CLK AND NOT(CLK delayed). L of 0.5 and more keeps the gates'
-* power-down leakage low with the clock running.
-XEI1P CLKB CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* by only a few mV/ns, so the latches are shorted while CLK is high. In that
+* half the DAC and the mirrors settle, and each decision starts from balance
+* and has the low half to resolve. A short pulse after the edge let the latch
+* integrate the DAC's own settling and failed at mid-scale. Both gates take PD,
+* so the running clock draws nothing in power-down.
+XEI1P CLKS CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; NOR of CLK and PD
+XEI2P CLKB PD CLKS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XEI1N CLKB CLK AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XED1P D1 CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; L of 2 sets about 2.5 ns a stage
-XED1N D1 CLKB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XED2P D2 D1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XED2N D2 D1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XED3P D3 D2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XED3N D3 D2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XED4P CLKD D3 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XED4N CLKD D3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XEN1P EQS CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; NOR of CLKB and CLKD
-XEN2P EQ CLKD EQS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XEI2N CLKB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN1P EQS CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; NOR of CLKB and PD
+XEN2P EQ PD EQS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XEN1N EQ CLKB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XEN2N EQ CLKD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN2N EQ PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEQL LP EQ LM AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 kOhm, shorts 200 fF in under 1 ns
 XEQR RP EQ RM AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -185,5 +180,4 @@ CWL4 RM AVSS 10f
 CWT1 GTN2 AVSS 5f
 CWT2 GTP2 AVSS 5f
 CWE1 EQ AVSS 5f
-CWE2 CLKD AVSS 3f
 .ends window_core

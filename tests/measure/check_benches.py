@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES_DIR = ROOT / "tests" / "cases"
+ANALOG_INCLUDE = ".include cells/ennbisect_analog.spice"
+TIMEOUT_S = 60
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+LOOP_LINE = re.compile(r"^loop\s+(\S+)\s*$")
+
+
+# FIGURES FROM A LOG
+# Each figure keeps the loop it was printed under, so the stability bench's
+# repeated names stay apart.
+def parse_figures(text):
+    figures = []
+    loop = None
+    for line in text.splitlines():
+        match = LOOP_LINE.match(line)
+        if match:
+            loop = match.group(1)
+            continue
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.append((loop, match.group(1), float(match.group(2))))
+    return figures
+
+
+def values(figures, name, loop=None):
+    return [value for where, key, value in figures
+            if key == name and (loop is None or where == loop)]
+
+
+# CHECKS
+# A check returns None when it holds, or a "got ... expected ..." text.
+def near(name, expected, tolerance, count=1, loop=None):
+    # count None takes every printed value, at least one
+    label = f"{loop}.{name}" if loop else name
+
+    def check(figures):
+        found = values(figures, name, loop)
+        if not found or (count is not None and len(found) != count):
+            return f"got {len(found)} x {label} expected {count or 'some'} x {label}"
+        for value in found:
+            if abs(value - expected) > tolerance:
+                return f"got {label} = {value:g} expected {expected:g} +- {tolerance:g}"
+        return None
+    return check
+
+
+def printed(name, count):
+    def check(figures):
+        found = len(values(figures, name))
+        return None if found == count else f"got {found} x {name} expected {count} x {name}"
+    return check
+
+
+def conversion_refused(figures):
+    ended = values(figures, "ended")
+    error = values(figures, "code_error")
+    if len(ended) != 1 or len(error) != 1:
+        return f"got ended = {ended} code_error = {error} expected one of each"
+    if ended[0] == 1 and error[0] <= 1:
+        return (f"got ended = {ended[0]:g} code_error = {error[0]:g} "
+                "expected ended = 0 or code_error > 1")
+    return None
+
+
+# KNOWN ANSWERS
+VDD = 1.8
+VREF = 1.5
+
+
+def wakeup_ns(phase_ns):
+    # PD and START cross VDD/2 at wake + 0.5 ns and the clock at 50.5 ns +
+    # k*100 ns. E0 is the first edge that sees START high, the code-127
+    # decision is registered at E1, and EOC crosses VDD/2 after the input
+    # bridge (0.1 ns), the co-simulator's output delay (1 ns) and half of
+    # its 1 ns output edge.
+    wake = 450.0 + phase_ns
+    start_seen = wake + 0.5 + 0.1
+    first_edge = 50.5 + 100.0 * math.ceil((start_seen - 50.5) / 100.0)
+    return first_edge + 100.0 + 0.1 + 1.0 + 0.5 - wake
+
+
+def loop_margin(gain, pole1, pole2):
+    # unity-gain frequency of gain / ((1 + jf/p1) (1 + jf/p2)) by bisection in log f
+    low, high = 1.0, 1e13
+    for _ in range(200):
+        frequency = math.sqrt(low * high)
+        magnitude = gain / math.sqrt((1 + (frequency / pole1) ** 2) * (1 + (frequency / pole2) ** 2))
+        if magnitude > 1:
+            low = frequency
+        else:
+            high = frequency
+    return 180.0 - math.degrees(math.atan(frequency / pole1) + math.atan(frequency / pole2))
+
+
+# Second poles of the loops in tests/cases/window_standin.spice, in the
+# order the bench visits them. Neighbours alternate between high and low
+# margins so a value carried over from the previous loop shows.
+LOOP_POLE2 = {
+    "xon1a_l": 100e6, "xon1b_l": 20e6, "xon2a_l": 300e6, "xon2b_l": 30e6,
+    "xop1a_l": 200e6, "xop1b_l": 40e6, "xop2a_l": 150e6, "xop2b_l": 25e6,
+    "xon1a_t": 250e6, "xon1b_t": None, "xop1a_t": 60e6, "xop1b_t": 400e6,
+    "xon1a_r": 50e6, "xon1b_r": 500e6, "xon2a_r": 35e6, "xon2b_r": 120e6,
+    "xop1a_r": 45e6, "xop1b_r": 600e6, "xop2a_r": 80e6, "xop2b_r": 15e6,
+}
+
+
+def loop_checks():
+    checks = []
+    for loop, pole2 in LOOP_POLE2.items():
+        if pole2 is None:
+            # gain 0.5 never reaches 0 dB
+            checks.append(near("dc_gain_db", 20 * math.log10(0.5), 0.2, loop=loop))
+            checks.append(near("phase_margin_deg", -1, 1e-6, loop=loop))
+        else:
+            checks.append(near("dc_gain_db", 40.0, 0.2, loop=loop))
+            checks.append(near("phase_margin_deg", loop_margin(100, 1e6, pole2), 1.0, loop=loop))
+    checks.append(printed("phase_margin_deg", len(LOOP_POLE2)))
+    return checks
+
+
+POWER_MW = (VDD ** 2 / 3.6e3 + VREF ** 2 / (15e3 + 10)) * 1e3
+POWERDOWN_NA = (VDD / 18e6 + VREF / (30e6 + 10)) * 1e9
+
+# CASES
+# A window_core bench names the stand-in subcircuit that replaces its core.
+# The others replace the converter level with the stand-in file.
+Case = namedtuple("Case", "name bench standin subckt params checks",
+                  defaults=(None, None, ()))
+
+ADC = "adc_standin.spice"
+WINDOW = "window_standin.spice"
+
+CASES = [
+    Case("convert_077", "convert", ADC, params={"vin": 0.45},
+         checks=[near("code", 77, 0), near("code_error", 0, 0.01), near("ended", 1, 0)]),
+    Case("convert_255", "convert", ADC, params={"vin": 1.5},
+         checks=[near("code", 255, 0), near("code_error", 0, 0.01), near("ended", 1, 0)]),
+    Case("convert_000", "convert", ADC, params={"vin": 0},
+         checks=[near("code", 0, 0), near("code_error", 0, 0.01), near("ended", 1, 0)]),
+    Case("convert_shifted", "convert", ADC, params={"vin": 0.45, "adc_shift_lsb": 2},
+         checks=[near("code", 79, 0), near("code_error", 2, 0.01), near("ended", 1, 0)]),
+    Case("convert_silent", "convert", "adc_silent.spice", params={"vin": 0.45},
+         checks=[conversion_refused]),
+
+    Case("wakeup_phase2", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 2},
+         checks=[near("time_ns", wakeup_ns(2), 3), near("code", 127, 0),
+                 near("code_error", 0, 0.01)]),
+    Case("wakeup_phase98", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 98},
+         checks=[near("time_ns", wakeup_ns(98), 3), near("code", 127, 0),
+                 near("code_error", 0, 0.01)]),
+    # PD stays high past the end of the run
+    Case("wakeup_no_eoc", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 1500},
+         checks=[near("time_ns", 1e6, 0)]),
+
+    Case("power_loads", "power", ADC, params={"adc_load_avdd": 3.6e3, "adc_load_vref": 15e3},
+         checks=[near("active_mw", POWER_MW, 0.01 * POWER_MW)]),
+    Case("powerdown_loads", "powerdown", ADC,
+         params={"adc_load_avdd": 18e6, "adc_load_vref": 30e6},
+         checks=[near("current_na", POWERDOWN_NA, 0.01 * POWERDOWN_NA)]),
+
+    # every sweep the bench prints must give the same answer
+    Case("window_ideal", "window", WINDOW, "window_standin",
+         checks=[near("width_mv", 6, 0.1, count=None), near("midpoint_mv", 1, 0.1, count=None)]),
+    Case("window_swapped", "window", WINDOW, "window_standin",
+         params={"window_left": 4e-3, "window_right": -2e-3},
+         checks=[near("width_mv", -6, 0.1, count=None), near("midpoint_mv", 1, 0.1, count=None)]),
+    Case("window_no_right", "window", WINDOW, "window_standin", params={"window_right": 0.2},
+         checks=[near("width_mv", -998, 1, count=None)]),
+
+    Case("stability_loops", "stability", WINDOW, "window_loops", checks=loop_checks()),
+]
+
+
+# DECK
+def build_deck(bench_text, case):
+    lines = bench_text.splitlines()
+    title, body = lines[0], lines[1:]
+    standin_path = CASES_DIR / case.standin
+    replaced = 0
+    deck = [title, f".param vdd={VDD}", f".param vref={VREF}"]
+    for line in body:
+        words = line.split()
+        if case.subckt is None and line.strip() == ANALOG_INCLUDE:
+            deck.append(f".include {standin_path}")
+            replaced += 1
+        elif case.subckt is not None and words and words[0][0] in "xX" \
+                and words[-1] == "window_core":
+            deck.append(" ".join(words[:-1] + [case.subckt]))
+            deck.append(f".include {standin_path}")
+            replaced += 1
+        else:
+            deck.append(line.replace("$ROOT", str(ROOT)))
+    if replaced != 1:
+        raise ValueError(f"device under test found {replaced} times")
+
+    # The deck's own defaults come first, so these override them.
+    ends = [i for i, line in enumerate(deck) if line.strip().lower() == ".end"]
+    if not ends:
+        raise ValueError("no .end line")
+    end = ends[-1]
+    overrides = [f".param {name}={value!r}" for name, value in (case.params or {}).items()]
+    return "\n".join(deck[:end] + overrides + deck[end:]) + "\n"
+
+
+def run_case(case, benches, scratch, init_dir):
+    folder = scratch / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        deck = build_deck((benches / f"{case.bench}.sp").read_text(), case)
+    except (OSError, ValueError) as error:
+        return [f"deck not built ({error})"], ""
+    (folder / "deck.sp").write_text(deck)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                timeout=TIMEOUT_S)
+        log = result.stdout.decode(errors="replace")
+        status = result.returncode
+    except subprocess.TimeoutExpired as timeout:
+        log = (timeout.stdout or b"").decode(errors="replace")
+        status = "timeout"
+    (folder / "run.log").write_text(log)
+
+    figures = parse_figures(log)
+    problems = [text for text in (check(figures) for check in case.checks) if text]
+    if status != 0 or not figures:
+        problems.append(f"ngspice status {status} with {len(figures)} figures")
+    return problems, ""
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--benches", type=Path, default=ROOT / "benches")
+    parser.add_argument("--scratch", type=Path, default=ROOT / "build" / "measure")
+    parser.add_argument("cases", nargs="*", help="case names, all when none")
+    arguments = parser.parse_args()
+
+    if not (ROOT / "build" / "cosim" / "ennbisect_control.vvp").exists():
+        print("FAIL setup build/cosim/ennbisect_control.vvp missing, run make cosim")
+        print("failures = 1")
+        return 1
+
+    scratch = arguments.scratch.resolve()
+    init_dir = scratch / "init"
+    init_dir.mkdir(parents=True, exist_ok=True)
+    (init_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+
+    known = {case.name for case in CASES}
+    failures = 0
+    for name in arguments.cases:
+        if name not in known:
+            failures += 1
+            print(f"FAIL case {name} unknown")
+    for case in CASES:
+        if arguments.cases and case.name not in arguments.cases:
+            continue
+        problems, note = run_case(case, arguments.benches.resolve(), scratch, init_dir)
+        if problems:
+            failures += 1
+            print(f"FAIL case {case.name} " + "; ".join(problems))
+        else:
+            print(f"PASS case {case.name} {note}".rstrip())
+
+    print(f"failures = {failures}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
