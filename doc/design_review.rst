@@ -102,7 +102,9 @@ of ``signoff sim`` at the corner named.
      - serious
      - The first code goes out with DAC_RST at E0 and the DAC delays its
        bottom plates by three long inverters (3.4 ns at tt, 5.2 ns at
-       ss_cold), so the first decision has a whole clock.
+       ss_cold). The latches are held equal while CLK is high, so the DAC's
+       first step and the mirrors settle before any decision starts, and
+       every decision, the first included, has the same low half clock.
      - code_mid and wakeup_mid (codes 120 to 126).
    * - R2
      - No bench makes the sampler acquire in one clock

@@ -70,10 +70,17 @@ swings about 0.7 V, and a decision 1 LSB from threshold moves it by only about
 2.5 mV/ns through some 200 fF, so the latch still held the previous decision
 100 ns after the DAC had moved.
 
-Fix: each latch is shorted by an nfet for about 10 ns after every rising clock
-edge, while the DAC settles, so every decision starts from balance. The pulse
-is made in the comparator from CLK and a delayed CLK, so window_core gained a
-CLK port. All 24 levels are then within 1 LSB at tt, ss_cold and ff_hot.
+Fix: each latch is shorted by an nfet while CLK is high, and decides in the
+low half. The gate is made in the comparator from CLK and PD, so window_core
+gained a CLK port. All 24 levels and codes 120 to 126 are then within 1 LSB
+at tt, ss_cold and ff_hot.
+
+A short pulse of about 8 ns after each rising edge was tried next, to give
+the latch more time. It failed at mid-scale (2 to 3 LSB at codes 124 to 126
+at every corner), because the latch integrated the overdrive of the DAC's
+first step and of the mirrors' settling after the pulse had ended. The first
+version of that pulse also ran its delay chain in power-down and drew 2.1 uA
+at ff_hot, so both gates now take PD (3.2 nA).
 
 Slow and wide window under mismatch
 -----------------------------------
@@ -95,3 +102,14 @@ LSB) and the low-threshold copies in weak inversion (about 2.7 % of 6 uA per
 sigma for the p-type copies). The fix needs larger latch and mirror devices
 at lower current density, or fewer and larger copies, within the 25 ns time
 constant. It is still open.
+
+Wake-up at ss_cold
+------------------
+
+With PD falling 2 ns before a rising edge (phase_ns = 98) the first decision
+comes about 100 ns after PD. At ss_cold the bias then still has about 250 ns
+to go, and the first decision is wrong (VIN = 0 converted to 127). The first
+bias settled in 491 ns at ss_cold. A faster start-up and a pull-up that acts
+only while PBIAS is far below its target brought this to 349 ns, which is
+still not enough. It is still open. The bias must settle within about 90 ns at
+ss_cold with some 5 pF on PBIAS, most of it the four latch floors.
