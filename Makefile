@@ -11,7 +11,7 @@ NGSPICE  := ngspice -b
 # The stock sky130hd flow keeps probe and multi-supply (lpflow) cells out.
 DONT_USE := -dont_use sky130_fd_sc_hd__probe* -dont_use sky130_fd_sc_hd__lpflow_*
 
-.PHONY: all convert test cosim test-logic test-cosim test-gates synth clean
+.PHONY: all convert test cosim logic-bench test-logic test-cosim test-gates synth clean
 
 VIN ?= 0.75
 
@@ -51,6 +51,12 @@ $(BUILD)/logic/reset_tb.vvp: $(RTL) tests/logic/ennbisect_control_reset_tb.sv
 test-logic: $(BUILD)/logic/control_tb.vvp $(BUILD)/logic/reset_tb.vvp
 	$(VVP) $(BUILD)/logic/control_tb.vvp
 	$(VVP) $(BUILD)/logic/reset_tb.vvp
+
+# The configuration's logic bench runs the same testbenches and reports their
+# counts as figures, so a failing check is a measured miss and not a crash.
+logic-bench: $(BUILD)/logic/control_tb.vvp $(BUILD)/logic/reset_tb.vvp
+	-@$(VVP) $(BUILD)/logic/control_tb.vvp
+	-@$(VVP) $(BUILD)/logic/reset_tb.vvp
 
 # SYNTHESIS
 synth: $(BUILD)/synth/ennbisect_control.v

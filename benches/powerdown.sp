@@ -13,7 +13,8 @@ RIN vin_src vin 1k
 
 * CLOCK AND CONTROLS
 * PD stays high. START is raised too, and must be ignored.
-VCLK clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* CLK starts high, so the latches are equalized at the operating point.
+VCLK clk 0 pulse({vdd} 0 0 1n 1n 49n 100n)
 VRST rst_n 0 pwl(0 {vdd} 5n {vdd} 6n 0 20n 0 21n {vdd})
 VPD pd 0 {vdd}
 VSTART start 0 pwl(0 0 200n 0 201n {vdd})

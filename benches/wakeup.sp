@@ -23,7 +23,8 @@ VWAKE wake 0 {wake}
 * CLOCK AND CONTROLS
 * PD falls and START rises together, phase_ns after the rising edge at 450 ns.
 * START falls after E0, so there is one conversion and D holds its code.
-VCLK clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* CLK starts high, so the latches are equalized at the operating point.
+VCLK clk 0 pulse({vdd} 0 0 1n 1n 49n 100n)
 VRST rst_n 0 pwl(0 {vdd} 5n {vdd} 6n 0 20n 0 21n {vdd})
 VPD pd 0 pwl(0 {vdd} {wake} {vdd} {wake+1n} 0)
 VSTART start 0 pwl(0 0 {wake} 0 {wake+1n} {vdd} {wake+150n} {vdd} {wake+151n} 0)
