@@ -17,8 +17,15 @@ below its source (width 4.3 mV).
 Fix: the mirror inputs and copies kept their area but took four times the W/L
 (nfet_01v8_lvt 32/2, pfet_01v8_lvt 64/1), which lowers each diode by about
 60 mV, and p1 and p2 doubled their W/L (4/0.35 and 80/7). The width at 0.1 V
-is now 9.85 mV at ff_hot and 6.72 mV at ss_cold. The window at 0 V and ff_hot is
-still 13.9 mV (see the pending list).
+is now 9.85 mV at ff_hot and 6.72 mV at ss_cold.
+
+At 0 V and ff_hot the window is still 13.9 mV. There p1's source sits at
+0.52 V and its drain on the n-type diode at 0.42 V, so p1 is in triode (Vds
+0.10 V against a Vdsat of 0.21 V) and gm1p is 41 uS against 68 uS for p2. A
+further doubling of the p pairs' W/L (6/0.35 and 120/7) made it 14.4 mV, so it
+was not kept. The n-type mirror input must sit lower, which needs a regulated
+input (a standard-threshold device whose gate an amplifier drives so that its
+drain stays near 0.2 V). It is still open.
 
 Dead mirror loops at ss_cold
 ----------------------------
