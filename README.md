@@ -31,7 +31,37 @@ in ngspice through d_cosim. Nothing is drawn or extracted yet, and the
 real-number model is not built. Rows that are not met are listed in
 `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+All figures are from the CI run of 2026-12-24 (`.ci/run` on a clean clone,
+signoff 1.6c, 577 s wall on this 8-core machine), schematic, worst case over
+the corners tt, ss_cold and ff_hot unless a corner is named.
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| typ_ends | every conversion ends, tt | 24 of 24 | schematic | met |
+| typ_code | within 1 LSB, tt | 1 LSB (0 at 20 of 24 levels) | schematic | met |
+| code | within 1 LSB, every corner | 1 LSB | schematic | met |
+| code_mid (project) | codes 120 to 126 within 1 LSB | 0 LSB | schematic | met |
+| window_width | 1.76 to 9.96 mV, 30 samples | -43.6 to 30.7 mV (nominal 6.3 to 9.9 mV) | schematic | not met |
+| window_rails (project) | 0.5 to 11.72 mV at 0, 0.05, 1.45, 1.5 V | 6.4 to 13.9 mV | schematic | not met (ff_hot, 0 V) |
+| wakeup_time | at most 1000 ns | 900.3 ns | schematic | met |
+| wakeup_code | within 1 LSB | 127 LSB at ss_cold, phase_ns = 98 | schematic | not met |
+| wakeup_mid (project) | within 1 LSB | 8 LSB at ss_cold, phase_ns = 98 | schematic | not met |
+| powerdown_current | at most 200 nA, ff_hot | 3.3 nA | schematic | met |
+| active_power | at most 0.65 mW, tt | 0.400 mW | schematic | met |
+| mirror_stability | at least 45 degrees | 48.4 degrees (tt, 1.4 V) | schematic | met |
+| startup | at most 500 ns | 349 ns (ss_cold) | schematic | met |
+| model_agreement | within 1 LSB | model not built | model | not built |
+| dnl, inl (stretch) | 0.5 and 1 LSB | model not built | model | not built |
+| logic_bench | 0 failures | 0 (mean 7.035 decisions) | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | met |
+| flow rows | routed, slack, 5 % derate | flow script not built | - | not built |
+| dac_error (project) | within 0.4 LSB | -0.10 LSB | schematic | met |
+| hold_pedestal (project) | within 0.15 LSB | 0.12 LSB | schematic | met |
+| hold_acquire (project) | within 0.25 LSB | 0.04 LSB | schematic | met |
+| divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | schematic | met |
+| divider_wake (project) | at most 20 ns | 9.5 ns | schematic | met |
+
+One conversion at tt takes about 8 s of one core.
 
 ## Getting started
 
