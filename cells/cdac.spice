@@ -67,6 +67,8 @@ XP0 PLATE0 GATE0 VREF AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 XN0 PLATE0 GATE0 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MSB ARRAY
+* The repeated unit rows of both arrays were first typed out by a short script,
+* which is not kept, and are maintained by hand.
 XC7_0 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; unit Cu, 400 fF
 XC7_1 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XC7_2 VDAC PLATE7 sky130_fd_pr__cap_mim_m3_1 w=14 l=14

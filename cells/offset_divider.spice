@@ -9,6 +9,8 @@ RWN VREF OFFN_P sky130_fd_pr__res_generic_m1 w=1 l=10
 RWP OFFP_M AVSS sky130_fd_pr__res_generic_m1 w=1 l=10
 
 * TOP END SEGMENT
+* The repeated unit rows of the string were first typed out by a short script,
+* which is not kept, and are maintained by hand.
 * Every segment is built from one resistor unit, 17 in parallel at each end and
 * 30 in series between, so the taps sit at exactly VREF/512 whatever the sheet
 * resistance and the head resistance do.

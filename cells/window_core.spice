@@ -1,5 +1,3 @@
-* window_core: complementary input pairs, equal-tail offset pairs, feedback-regulated mirrors, two current latches
-*
 * Branch table at tt, VDAC = VHOLD = 0.75 V, both pairs on (IREF = 5 uA from bias)
 *   branch                                   count   each     total
 *   n1 tail, p1 tail                         2       12 uA    24 uA
@@ -12,7 +10,8 @@
 *   tail-copy outputs                        4       6 uA     (inside the turnaround branches)
 *   latch floors                             4       20 uA    80 uA
 *   regulated-cascode amplifiers             20      1 uA     21 uA
-*   total from AVDD                                           about 231 uA
+*   total from AVDD, sum of the rows                          231 uA
+*   total from AVDD, window bench at tt (schematic)           221 uA
 * The p-pair currents are subtracted at the latch nodes over the latch floors
 * instead of being turned around, which saves eight mirror copies.
 
