@@ -92,6 +92,15 @@ module ennbisect_control_tb;
                         where, SAMPLE, DAC_RST, B, BUSY));
     endtask
 
+    // Raises START for one edge at the given level and returns after E0.
+    task automatic begin_conversion(input int vin);
+        @(negedge CLK);
+        level = vin;
+        START = 1'b1;
+        @(posedge CLK);
+        #SETTLE START = 1'b0;
+    endtask
+
     // CONVERSION
     // Raises START at a falling edge and returns SETTLE ns after the end edge.
     // With hold_start, START stays high so the next call starts at once.
@@ -217,11 +226,7 @@ module ennbisect_control_tb;
 
         // PD abort keeps D
         convert(100000, IDEAL, 1'b0, 1'b0, code, decisions);
-        @(negedge CLK);
-        level = 200000;
-        START = 1'b1;
-        @(posedge CLK);
-        #SETTLE START = 1'b0;
+        begin_conversion(200000);
         repeat (3) @(posedge CLK);
         @(negedge CLK) PD = 1'b1;
         @(posedge CLK);
@@ -248,11 +253,7 @@ module ennbisect_control_tb;
         check(D === 8'd0 && EOC === 1'b0, $sformatf("RST_N in idle left D %0d EOC %b", D, EOC));
         @(negedge CLK) RST_N = 1'b1;
         convert(37000, IDEAL, 1'b0, 1'b0, code, decisions);
-        @(negedge CLK);
-        level = 150000;
-        START = 1'b1;
-        @(posedge CLK);
-        #SETTLE START = 1'b0;
+        begin_conversion(150000);
         repeat (2) @(posedge CLK);
         #(PERIOD / 4) RST_N = 1'b0;
         #SETTLE;
