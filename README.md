@@ -32,7 +32,7 @@ real-number model is not built. Rows that are not met are listed in
 `signoff/pending` with their best figure.
 
 All figures are from the CI run of 2026-12-24 (`.ci/run` on a clean clone,
-signoff 1.6c, 577 s wall on this 8-core machine), schematic, worst case over
+signoff 1.6c, 547 s wall on this 8-core machine), schematic, worst case over
 the corners tt, ss_cold and ff_hot unless a corner is named.
 
 | Row | Limit | Figure | Source | Status |
