@@ -92,6 +92,15 @@ module ennbisect_control_tb;
                         where, SAMPLE, DAC_RST, B, BUSY));
     endtask
 
+    // Pulses RST_N a quarter clock after an edge and checks that D and EOC clear.
+    task automatic pulse_reset(input string where);
+        #(PERIOD / 4) RST_N = 1'b0;
+        #SETTLE;
+        check_idle($sformatf("after RST_N %s", where));
+        check(D === 8'd0 && EOC === 1'b0, $sformatf("RST_N %s left D %0d EOC %b", where, D, EOC));
+        @(negedge CLK) RST_N = 1'b1;
+    endtask
+
     // Raises START for one edge at the given level and returns after E0.
     task automatic begin_conversion(input int vin);
         @(negedge CLK);
@@ -247,19 +256,11 @@ module ennbisect_control_tb;
 
         // RST_N clears D, in idle and during a conversion
         @(posedge CLK);
-        #(PERIOD / 4) RST_N = 1'b0;
-        #SETTLE;
-        check_idle("after RST_N in idle");
-        check(D === 8'd0 && EOC === 1'b0, $sformatf("RST_N in idle left D %0d EOC %b", D, EOC));
-        @(negedge CLK) RST_N = 1'b1;
+        pulse_reset("in idle");
         convert(37000, IDEAL, 1'b0, 1'b0, code, decisions);
         begin_conversion(150000);
         repeat (2) @(posedge CLK);
-        #(PERIOD / 4) RST_N = 1'b0;
-        #SETTLE;
-        check_idle("after RST_N in a conversion");
-        check(D === 8'd0 && EOC === 1'b0, $sformatf("RST_N in a conversion left D %0d EOC %b", D, EOC));
-        @(negedge CLK) RST_N = 1'b1;
+        pulse_reset("in a conversion");
         convert(150000, IDEAL, 1'b0, 1'b0, code, decisions);
 
         $display("failures = %0d", failures);
