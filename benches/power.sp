@@ -40,7 +40,8 @@ XADC vin vref clk sample dac_rst b7 b6 b5 b4 b3 b2 b1 b0 pd hl hr avdd 0 ennbise
 save i(VDD) i(VREFS) v(avdd) v(vref_src)
 tran 0.5n 2.25u
 
-* Two whole conversions of eight decisions and their tracking clocks.
+* The average runs over twenty clocks: 0.45 V takes seven decisions and one
+* clock of tracking, so two and a half conversions.
 let active_mw = 1e6
 meas tran iavdd avg i(VDD) from=250n to=2.25u
 meas tran ivref avg i(VREFS) from=250n to=2.25u
