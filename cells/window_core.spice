@@ -27,7 +27,7 @@ XM3 OUT G3 X AVDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.6
 VLOOP X SENSE 0 ; loop-break point for the stability bench, a wire otherwise
 XM4 G3 SENSE AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; amplifier, Vgs near the diode's
 XM5 G3 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 uA amplifier load
-XCC G3 AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, about 260 fF
+XCC AVDD G3 AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, gate on G3, about 260 fF
 CW1 X AVSS 5f ; wiring
 .ends mirror_out_p
 
@@ -37,7 +37,7 @@ XM3 OUT G3 X AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.
 VLOOP X SENSE 0 ; loop-break point for the stability bench, a wire otherwise
 XM4 G3 SENSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; amplifier, Vgs near the diode's
 XM5 G3 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.3 ps=2.3 ; 1 uA amplifier load
-XCC G3 AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, about 260 fF, the n loops have 17 dB more gain
+XCC AVSS G3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, gate on G3, about 260 fF, the n loops have 17 dB more gain
 CW1 X AVSS 5f ; wiring
 .ends mirror_out_n
 

@@ -48,6 +48,14 @@ The n-type loops have about 17 dB more gain than the p-type ones and showed 43
 to 51 degrees at tt. Their compensation capacitor was doubled to about 260 fF,
 and the p-type one raised to match after ff_hot at 0.1 V gave 44.8 degrees.
 
+That doubling changed almost nothing, because the MOS capacitor was wired
+the wrong way round: its drain was on G3 and its gate on the rail, so G3 saw
+only junction and overlap capacitance. With the gate on G3 and source, drain
+and bulk on the rail, the worst loop at ss_cold went to 88.7 degrees
+(``signoff sim signoff/ennbisect.toml stability --corner ss_cold``, schematic,
+24 loops from 88.7 to 112.9 degrees). The same fault had given 45.5 degrees
+at ss, 85 C, 1.62 V and 1.4 V.
+
 Sampler dead band at ss_cold
 ----------------------------
 
