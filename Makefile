@@ -98,3 +98,34 @@ clean:
 .PHONY: test-measure
 test-measure: cosim
 	python3 tests/measure/check_benches.py
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing of crossings/crossings.toml,
+# outside CI. Every row line is kept, the misses too.
+CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_high \
+	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc \
+	sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := divider cdac hold startup powerdown stability window
+CROSSING_LEVELS := 0.0,1.494141,1.5
+JOBS ?= 4
+
+.PHONY: crossings
+crossings: cosim
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@set -e; for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	            -j $(JOBS) --out $(BUILD)/crossings/$$corner/$$bench > $(BUILD)/crossings/$$corner-$$bench.txt; \
+	        grep -E '^row ' $(BUILD)/crossings/$$corner-$$bench.txt; \
+	    done; \
+	    signoff sim crossings/crossings.toml convert --corner $$corner --at vin=$(CROSSING_LEVELS) \
+	        -j $(JOBS) --out $(BUILD)/crossings/$$corner/convert > $(BUILD)/crossings/$$corner-convert.txt; \
+	    grep -E '^row (code|typ_code),' $(BUILD)/crossings/$$corner-convert.txt; \
+	done > $(BUILD)/crossings/rows.txt
+	@cat $(BUILD)/crossings/rows.txt
+
+# SENSITIVITY
+.PHONY: sensitivity
+
+# LAYOUT
+.PHONY: layout

@@ -61,7 +61,14 @@ the corners tt, ss_cold and ff_hot unless a corner is named.
 | divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | schematic | met |
 | divider_wake (project) | at most 20 ns | 9.5 ns | schematic | met |
 
-One conversion at tt takes about 8 s of one core.
+A conversion is the costliest run. The deck that `signoff sim
+signoff/ennbisect.toml convert --corner tt --at vin=0.75` writes took 17.2 s
+wall and 19.1 s of CPU (user and system) when run by `ngspice -b` alone on
+2026-12-25. The CPU time exceeds the wall time because the Icarus
+co-simulator runs beside ngspice, and it has been seen to keep up to 1.7 cores
+busy. CI therefore runs the sign-off with the cores divided by 1.7 in
+parallel (five on eight cores), so that the conversions do not oversubscribe
+the machine.
 
 ## Getting started
 
