@@ -101,7 +101,8 @@ test-measure: cosim
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of crossings/crossings.toml,
-# outside CI. Every row line is kept, the misses too.
+# outside CI. signoff sim exits with 1 when a row misses, and every row line is
+# kept, the misses too. The model is not judged here.
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_high \
 	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc \
 	sf_cold sf_hot fs_cold fs_hot
@@ -112,16 +113,17 @@ JOBS ?= 4
 .PHONY: crossings
 crossings: cosim
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	@set -e; for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	            -j $(JOBS) --out $(BUILD)/crossings/$$corner/$$bench > $(BUILD)/crossings/$$corner-$$bench.txt; \
-	        grep -E '^row ' $(BUILD)/crossings/$$corner-$$bench.txt; \
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES) convert; do \
+	        points=""; [ $$bench = convert ] && points="--at vin=$(CROSSING_LEVELS)"; \
+	        status=0; \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 $$points \
+	            -j $(JOBS) --out $(BUILD)/crossings/$$corner/$$bench \
+	            > $(BUILD)/crossings/$$corner-$$bench.txt 2>&1 || status=$$?; \
+	        [ $$status -le 1 ] || { echo "$$bench at $$corner did not run (exit $$status)"; exit 1; }; \
+	        grep -E '^row ' $(BUILD)/crossings/$$corner-$$bench.txt | grep -v '^row model_agreement,'; \
 	    done; \
-	    signoff sim crossings/crossings.toml convert --corner $$corner --at vin=$(CROSSING_LEVELS) \
-	        -j $(JOBS) --out $(BUILD)/crossings/$$corner/convert > $(BUILD)/crossings/$$corner-convert.txt; \
-	    grep -E '^row (code|typ_code),' $(BUILD)/crossings/$$corner-convert.txt; \
-	done > $(BUILD)/crossings/rows.txt
+	done > $(BUILD)/crossings/rows.txt || { cat $(BUILD)/crossings/rows.txt; exit 1; }
 	@cat $(BUILD)/crossings/rows.txt
 
 # SENSITIVITY
