@@ -1,6 +1,5 @@
 window comparator threshold sweep
 .param vcm=0.75
-.param lsb={vref/256}
 
 * SUPPLIES
 VDD avdd 0 {vdd}
@@ -8,17 +7,9 @@ VREFS vref_src 0 {vref}
 RREF vref_src vref 10
 VPD pd 0 0
 
-* BIAS (bench diodes until the bias cell is in)
-IN avdd nbias 5u
-XDN nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-IP pbias 0 5u
-XDP pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=2
-
-* OFFSET TAPS (bench until the divider is in)
-VONP onp 0 {vref}
-VONM onm 0 {vref-lsb/2}
-VOPP opp 0 {lsb/2}
-VOPM opm 0 0
+* BIAS AND OFFSET TAPS
+XBIAS pd nbias pbias avdd 0 bias
+XDIV vref pd onp onm opp opm avdd 0 offset_divider
 
 * DAC AT THE COMMON MODE, HELD INPUT SWEPT ABOUT IT
 VDAC vdac 0 {vcm}
@@ -27,15 +18,19 @@ VSW vhold hcm 0
 
 XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core
 
+* LATCH LOADS
+XOUTL lp lm pd hl avdd 0 output_stage
+XOUTR rp rm pd hr avdd 0 output_stage
+
 * LATCHES HELD AT BALANCE
 * Each decision starts from an equalized latch and follows the sign of the
 * current imbalance there, so a threshold is the zero of the current through
-* these shorts. This also keeps the sweep free of the latch's bistable fold,
-* which made mismatch samples take a minute each.
+* these shorts. This also keeps the sweep free of the latch's bistable fold.
 VEQL lp lm 0
 VEQR rp rm 0
 
 .control
+save i(VEQL) i(VEQR)
 * The held input pair's offset moves both thresholds by up to tens of mV, so the
 * sweep is wide. The currents are smooth in VSW, and 5 mV steps interpolate to
 * a few uV. With the latches held, both sweep directions give the same zeros,

@@ -1,182 +1,245 @@
-* Branch table at tt, VDAC = VHOLD = 0.75 V, both pairs on (IREF = 5 uA from bias)
-*   branch                                   count   each     total
-*   n1 tail, p1 tail                         2       12 uA    24 uA
-*   n2 tail, p2 tail (copies of n1, p1)      2       12 uA    24 uA
-*   tail turnaround diodes                   2       12 uA    24 uA
-*   mirror input floors                      8       1.25 uA  10 uA
-*   turnaround floor removal                 2       2.5 uA   (inside the turnaround branches)
-*   latch-copy outputs, p type (n-pair)      8       6 uA     48 uA (sourced into the latches)
-*   latch-copy outputs, n type (p-pair)      8       6 uA     (sunk from the latch floors)
-*   tail-copy outputs                        4       6 uA     (inside the turnaround branches)
-*   latch floors                             4       20 uA    80 uA
-*   regulated-cascode amplifiers             20      1 uA     21 uA
-*   total from AVDD, sum of the rows                          231 uA
-*   total from AVDD, window bench at tt (schematic)           221 uA
-* The p-pair currents are subtracted at the latch nodes over the latch floors
-* instead of being turned around, which saves eight mirror copies.
-
 .subckt window_core VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD CLK LP LM RP RM AVDD AVSS
 
-* REGULATED OUTPUTS
-* The cascode gate G3 is held by a one-transistor amplifier (M4) that keeps the
-* copy's drain X near the input diode's voltage. The MOS capacitor on G3 sets
-* the loop's dominant pole so that the margin holds at the floor current.
-.subckt mirror_out_p OUT G AVDD AVSS NBIAS
-XM2 X G AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6 ; copy, equal to the input diode
-XM3 OUT G3 X AVDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 ; cascode, low threshold so G3 stays above M5's Vdsat at ss_cold
-VLOOP X SENSE 0 ; loop-break point for the stability bench, a wire otherwise
-XM4 G3 SENSE AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; amplifier, Vgs near the diode's
-XM5 G3 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 uA amplifier load
-XCC AVDD G3 AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, gate on G3, about 260 fF
-CW1 X AVSS 5f ; wiring
-.ends mirror_out_p
+* REGULATED MIRROR INPUTS
+* Flipped voltage followers. XC holds the pair's drain D one Vgs from VC and
+* steers the amplifier current into G, so the single input device XM carries
+* the pair current plus that bias. The bias is subtracted only at the tails,
+* and the latches take it as common current. VLOOP breaks the loop for the
+* stability bench and is a wire otherwise.
+.subckt input_n_fast D G VC PBIAS PD AVDD AVSS
+XM D SENSE AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gm/Id near 8
+VLOOP G SENSE 0
+XC G VC D AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XB G PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, covers the slew of G
+XK G PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CW D AVSS 10f
+.ends input_n_fast
 
-.subckt mirror_out_n OUT G AVDD AVSS PBIAS
-XM2 X G AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; copy, equal to the input diode
-XM3 OUT G3 X AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; cascode, low Vdsat
-VLOOP X SENSE 0 ; loop-break point for the stability bench, a wire otherwise
-XM4 G3 SENSE AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; amplifier, Vgs near the diode's
-XM5 G3 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.3 ps=2.3 ; 1 uA amplifier load
-XCC AVSS G3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; compensation, gate on G3, about 260 fF, the n loops have 17 dB more gain
-CW1 X AVSS 5f ; wiring
-.ends mirror_out_n
+.subckt input_n_slow D G VC PBIAS PD AVDD AVSS
+XM D SENSE AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset chain, large area
+VLOOP G SENSE 0
+XC G VC D AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB G PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, its error reaches every copy
+XK G PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CW D AVSS 10f
+.ends input_n_slow
 
-* P-MIRROR SUPPLY SWITCH
-* Every low-threshold p device of the mirrors sits on AVDDP, so in power-down
-* one standard-threshold switch cuts all their leakage paths.
-XHDR AVDDP PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; L of 0.5 for low leakage, about 5 mV drop
-CWH AVDDP AVSS 50f
+.subckt input_p_fast D G VC NBIAS PDB AVDD AVSS
+XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gm/Id near 8
+VLOOP G SENSE 0
+XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA, covers the slew of G
+XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CW D AVSS 10f
+.ends input_p_fast
+
+.subckt input_p_slow D G VC NBIAS PDB AVDD AVSS
+XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=25 L=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; offset chain, large area
+VLOOP G SENSE 0
+XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, its error reaches every copy
+XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CW D AVSS 10f
+.ends input_p_slow
+
+* PD INVERTER
+XIP PDB PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN PDB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FOLLOWER GATE REFERENCES
+* Each is a replica of the followers' XC at their current density, standing on
+* a resistor that carries the same current, so the n-type inputs hold the p-pair
+* drains near 0.2 V and the p-type inputs hold the n-pair drains 0.4 V below AVDD.
+XVNB VCN PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.6 L=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 2 uA
+XVND VCN VCN VNR AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVNR VNR AVSS AVSS sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kOhm
+XVPB VCP NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.8 L=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 2 uA
+XVPD VCP VCP VPR AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XVPR AVDD VPR AVSS sky130_fd_pr__res_high_po_0p35 l=200 ; about 200 kOhm
+CWVN VCN AVSS 20f
+CWVP VCP AVSS 20f
 
 * N INPUT PAIR
-XN1A DN1A VHOLD TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; few um2, keeps the DAC load low
-XN1B DN1B VDAC TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XTN1 TN1 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 ad=1.39 as=1.39 pd=10.2 ps=10.2 ; 12 uA tail
+XN1A DN1A VHOLD TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; W/L 20, 2.5 um2 on the DAC
+XN1B DN1B VDAC TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XTN1 TN1 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=5.2 L=2 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; 13 uA
 
 * P INPUT PAIR
-XP1A DP1A VHOLD TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; well at AVDD, body effect lifts the source
-XP1B DP1B VDAC TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XTP1 TP1 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=9.6 L=2 ad=2.78 as=2.78 pd=19.8 ps=19.8 ; 12 uA tail
+XP1A DP1A VHOLD TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 8.4 um2 on the DAC
+XP1B DP1B VDAC TP1 AVDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XTP1 TP1 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=10.4 L=2 ad=3.016 as=3.016 pd=21.38 ps=21.38 ; 13 uA
 
 * N OFFSET PAIR
-* Same W/L as n1 at 288 um2 for matching; its tail copies the current that flows in n1.
-XN2A DN2A OFFN_P TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XN2B DN2B OFFN_M TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=24 L=12 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XTN2 TN2 GTN2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XDTN2 GTN2 GTN2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; turnaround of the n1 copies
-XFTN2 GTN2 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; removes the two input floors
+* W/L of n1 at 650 um2, four fingers each
+XN2A_1 DN2A OFFN_P TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2A_2 DN2A OFFN_P TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2A_3 DN2A OFFN_P TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2A_4 DN2A OFFN_P TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2B_1 DN2B OFFN_M TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2B_2 DN2B OFFN_M TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2B_3 DN2B OFFN_M TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
+XN2B_4 DN2B OFFN_M TN2 AVSS sky130_fd_pr__nfet_01v8_lvt W=28.5 L=5.7 ad=8.265 as=8.265 pd=57.58 ps=57.58
 
 * P OFFSET PAIR
-XP2A DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=80 L=7 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; same W/L as p1, 560 um2
-XP2B DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=80 L=7 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XTP2 TP2 GTP2 AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XDTP2 GTP2 GTP2 AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; turnaround of the p1 copies, low threshold so GTP2 stays above the cascodes at ss_cold
-XFTP2 GTP2 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; removes the two input floors
+* W/L of p1 at 2600 um2, eight fingers each
+XP2A_1 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_2 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_3 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_4 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_5 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_6 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_7 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2A_8 DP2A OFFP_P TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_1 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_2 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_3 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_4 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_5 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_6 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_7 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
+XP2B_8 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 as=15.31 pd=106.2 ps=106.2
 
-* P-TYPE MIRROR INPUTS, N-PAIR CURRENTS
-* Low-threshold diodes keep the n pairs saturated with their gates at VREF.
-XIN1A DN1A DN1A AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XIN1B DN1B DN1B AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XIN2A DN2A DN2A AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XIN2B DN2B DN2B AVDDP AVDDP sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-XFN1A DN1A NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 1.25 uA floor
-XFN1B DN1B NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XFN2A DN2A NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XFN2B DN2B NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* INPUTS OF THE N-PAIR CURRENTS
+XIN1A DN1A GN1A VCP NBIAS PDB AVDD AVSS input_p_fast
+XIN1B DN1B GN1B VCP NBIAS PDB AVDD AVSS input_p_fast
+XIN2A DN2A GN2A VCP NBIAS PDB AVDD AVSS input_p_slow
+XIN2B DN2B GN2B VCP NBIAS PDB AVDD AVSS input_p_slow
 
-* N-TYPE MIRROR INPUTS, P-PAIR CURRENTS
-XIP1A DP1A DP1A AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XIP1B DP1B DP1B AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XIP2A DP2A DP2A AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XIP2B DP2B DP2B AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XFP1A DP1A PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; 1.25 uA floor
-XFP1B DP1B PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XFP2A DP2A PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XFP2B DP2B PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* INPUTS OF THE P-PAIR CURRENTS
+XIP1A DP1A GP1A VCN PBIAS PD AVDD AVSS input_n_fast
+XIP1B DP1B GP1B VCN PBIAS PD AVDD AVSS input_n_fast
+XIP2A DP2A GP2A VCN PBIAS PD AVDD AVSS input_n_slow
+XIP2B DP2B GP2B VCN PBIAS PD AVDD AVSS input_n_slow
 
-* COPIES OF THE N-PAIR CURRENTS
-XON1A_L LP DN1A AVDDP AVSS NBIAS mirror_out_p
-XON1A_R RP DN1A AVDDP AVSS NBIAS mirror_out_p
-XON1A_T GTN2 DN1A AVDDP AVSS NBIAS mirror_out_p
-XON1B_L LM DN1B AVDDP AVSS NBIAS mirror_out_p
-XON1B_R RM DN1B AVDDP AVSS NBIAS mirror_out_p
-XON1B_T GTN2 DN1B AVDDP AVSS NBIAS mirror_out_p
-XON2A_L LP DN2A AVDDP AVSS NBIAS mirror_out_p
-XON2A_R RM DN2A AVDDP AVSS NBIAS mirror_out_p
-XON2B_L LM DN2B AVDDP AVSS NBIAS mirror_out_p
-XON2B_R RP DN2B AVDDP AVSS NBIAS mirror_out_p
+* N2 TAIL, A COPY OF THE N1 CURRENT
+* The half copies bring the followers' bias along, and XDT1S takes it out
+* again. It is a few percent larger, so with n1 off the tail stays off.
+XCN1A_T DT1 GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN1B_T DT1 GN1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDT1S DT1 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3.15 L=5 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 ; 3.15 uA
+XDT1 DT1 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN2_1 TN2 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN2_2 TN2 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* COPIES OF THE P-PAIR CURRENTS
-XOP1A_L LP DP1A AVDD AVSS PBIAS mirror_out_n
-XOP1A_R RP DP1A AVDD AVSS PBIAS mirror_out_n
-XOP1A_T GTP2 DP1A AVDD AVSS PBIAS mirror_out_n
-XOP1B_L LM DP1B AVDD AVSS PBIAS mirror_out_n
-XOP1B_R RM DP1B AVDD AVSS PBIAS mirror_out_n
-XOP1B_T GTP2 DP1B AVDD AVSS PBIAS mirror_out_n
-XOP2A_L LP DP2A AVDD AVSS PBIAS mirror_out_n
-XOP2A_R RM DP2A AVDD AVSS PBIAS mirror_out_n
-XOP2B_L LM DP2B AVDD AVSS PBIAS mirror_out_n
-XOP2B_R RP DP2B AVDD AVSS PBIAS mirror_out_n
+* P2 TAIL, A COPY OF THE P1 CURRENT
+XCP1A_T DT2 GP1A AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCP1B_T DT2 GP1B AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDT2S DT2 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=6.3 L=5 ad=1.827 as=1.827 pd=13.18 ps=13.18 ; 3.15 uA
+XDT2 DT2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP2_1 TP2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP2_2 TP2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* LATCH FLOORS
-* Each latch node sinks up to 18 uA of p-pair current, so every node gets a 20 uA floor.
-XFLP LP PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XFLM LM PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XFRP RP PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-XFRM RM PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+* P1 TURNAROUND
+* Shared by both latches, so its mismatch moves only the midpoint.
+XCP1A DTP1A GP1A AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCP1B DTP1B GP1B AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTP1A DTP1A DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTP1B DTP1B DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* P2 TURNAROUND
+* Split before the turnaround, so these devices belong to one latch each and
+* count once in the width, not twice.
+XCP2A_L DTP2A_L GP2A AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP2A_R DTP2A_R GP2A AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP2B_L DTP2B_L GP2B AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP2B_R DTP2B_R GP2B AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTP2A_L DTP2A_L DTP2A_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTP2A_R DTP2A_R DTP2A_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTP2B_L DTP2B_L DTP2B_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTP2B_R DTP2B_R DTP2B_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* LATCH COPIES
+* Every latch input is a sourced copy. L+ = n1a + n2a + p1b + p2b,
+* L- = n1b + n2b + p1a + p2a, R+ = n1a + n2b + p1b + p2a, R- = n1b + n2a + p1a + p2b.
+XCN1A_L LP GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN1A_R RP GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN1B_L LM GN1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN1B_R RM GN1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN2A_L LP GN2A AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XCN2A_R RM GN2A AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XCN2B_L LM GN2B AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XCN2B_R RP GN2B AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XCP1A_L LM DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP1A_R RM DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP1B_L LP DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP1B_R RP DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP2A_LC LM DTP2A_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCP2A_RC RP DTP2A_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCP2B_LC LP DTP2B_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCP2B_RC RM DTP2B_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CURRENT LATCHES
-* Diodes and cross-coupled devices are equal, so the loop gain is one at the trip point.
-XLL1 LP LP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLL3 LM LP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLL2 LM LM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLL4 LP LM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLR1 RP RP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLR3 RM RP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLR2 RM RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XLR4 RP RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* The cross-coupled devices are 1.5 times the diodes, so each latch is
+* bistable once the equalizing short opens. Longer devices lift the latch
+* nodes past the output stages' input range at ss_cold.
+XLLA LP LP AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=7.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gm/Id near 6
+XLLB LM LM AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=7.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLXA LM LP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4.5 L=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XLXB LP LM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4.5 L=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XRLA RP RP AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=7.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRLB RM RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=7.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRXA RM RP AVSS AVSS sky130_fd_pr__nfet_01v8 W=4.5 L=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XRXB RP RM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4.5 L=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * LATCH EQUALIZATION
-* A resolved latch swings about 0.7 V, and a decision near threshold moves it
-* by only a few mV/ns, so the latches are shorted while CLK is high. In that
-* half the DAC and the mirrors settle, and each decision starts from balance
-* and has the low half to resolve. A short pulse after the edge let the latch
-* integrate the DAC's own settling and failed at mid-scale. Both gates take PD,
-* so the running clock draws nothing in power-down.
-XEI1P CLKS CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; NOR of CLK and PD
-XEI2P CLKB PD CLKS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XEI1N CLKB CLK AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XEI2N CLKB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XEN1P EQS CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; NOR of CLKB and PD
-XEN2P EQ PD EQS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XEN1N EQ CLKB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XEN2N EQ PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XEQL LP EQ LM AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 kOhm, shorts 200 fF in under 1 ns
-XEQR RP EQ RM AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The latches are shorted while CLK is high, when the DAC and the mirrors
+* settle, so each decision starts from balance and has the low half to
+* resolve. Both gates take PD, so the running clock draws nothing in power-down.
+XEI1P CLKS CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; NOR of CLK and PD
+XEI2P CLKB PD CLKS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XEI1N CLKB CLK AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEI2N CLKB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN1P EQS CLKB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; NOR of CLKB and PD
+XEN2P EQ PD EQS AVDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XEN1N EQ CLKB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN2N EQ PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The latch nodes sit near 0.9 V at ss_cold, where body effect leaves a
+* standard nfet switch nearly off and the regenerating latch would hold its
+* last state, so each short is a low-threshold CMOS pair. Its pfet takes CLKB,
+* which is low in power-down too, when both nodes are clamped anyway.
+XEQL LP EQ LM AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEQLP LP CLKB LM AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEQR RP EQ RM AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEQRP RP CLKB RM AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POWER-DOWN CLAMPS
-XPD1 LP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD2 LM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD3 RP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD4 RM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD1 LP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2 LM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD3 RP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD4 RM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS
 CWN1 TN1 AVSS 5f
 CWP1 TP1 AVSS 5f
 CWN2 TN2 AVSS 20f
-CWP2 TP2 AVSS 20f
+CWP2 TP2 AVSS 40f
 CWD1 DN1A AVSS 10f
 CWD2 DN1B AVSS 10f
-CWD3 DN2A AVSS 10f
-CWD4 DN2B AVSS 10f
+CWD3 DN2A AVSS 20f
+CWD4 DN2B AVSS 20f
 CWD5 DP1A AVSS 10f
 CWD6 DP1B AVSS 10f
-CWD7 DP2A AVSS 10f
-CWD8 DP2B AVSS 10f
+CWD7 DP2A AVSS 30f
+CWD8 DP2B AVSS 30f
+CWG1 GN1A AVSS 10f
+CWG2 GN1B AVSS 10f
+CWG3 GN2A AVSS 10f
+CWG4 GN2B AVSS 10f
+CWG5 GP1A AVSS 10f
+CWG6 GP1B AVSS 10f
+CWG7 GP2A AVSS 10f
+CWG8 GP2B AVSS 10f
+CWT1 DTP1A AVSS 5f
+CWT2 DTP1B AVSS 5f
+CWT3 DTP2A_L AVSS 5f
+CWT4 DTP2A_R AVSS 5f
+CWT5 DTP2B_L AVSS 5f
+CWT6 DTP2B_R AVSS 5f
+CWT7 DT1 AVSS 5f
+CWT8 DT2 AVSS 5f
 CWL1 LP AVSS 10f
 CWL2 LM AVSS 10f
 CWL3 RP AVSS 10f
 CWL4 RM AVSS 10f
-CWT1 GTN2 AVSS 5f
-CWT2 GTP2 AVSS 5f
 CWE1 EQ AVSS 5f
 .ends window_core
