@@ -63,7 +63,7 @@ foreach tag 0p00_lsb 0p15_lsb 0p30_lsb 0p45_lsb 0p60_lsb 0p75_lsb 0p90_lsb 1p05_
 end
 echo "pedestal_worst_lsb = $&worst"
 
-* ACQUISITION AND DROOP
+* ACQUISITION AND DROOP IN THE SWEEP
 * Steps of 1.5 V to 0.75 V, 0 to 1.5 V and 0 to 0.9 V, each tracked for one
 * clock, and a 900 ns hold at 0.75 V while VIN sweeps the whole range.
 alterparam level = 1.5
@@ -81,8 +81,8 @@ let vhi = 1e3
 let vlo = -1e3
 meas tran vhi max v(vhold) from=320n to=1200n
 meas tran vlo min v(vhold) from=320n to=1200n
-let droop = (vhi - vlo)/lsb_v
-echo "droop_lsb = $&droop"
+let sweep_droop = (vhi - vlo)/lsb_v
+echo "sweep_droop_lsb = $&sweep_droop"
 let vr = 1e3
 meas tran vr find v(vhold) at=1500n
 let acquire_rise = (vr - 1.5)/lsb_v
@@ -91,5 +91,27 @@ let vm = 1e3
 meas tran vm find v(vhold) at=1900n
 let acquire_mid = (vm - 0.9)/lsb_v
 echo "acquire_0p9_lsb = $&acquire_mid"
+
+* DROOP AT FULL SCALE
+* 1.5 V is held from 100 ns and VIN returns to 0 V at 150 ns, the worst case
+* for the pfet switch, whose gate is then only AVDD - 1.5 V beyond its source.
+* The droop is taken over 800 ns from 10 ns after the step, so the switch's
+* feedthrough of the step itself is left out. The held error at the end counts
+* the pedestal, the kickback and the feedthrough too. The two readings default
+* to opposite extremes, so a failed measure prints a failing figure.
+reset
+alter @vin[pwl] = [ 0 1.5 150n 1.5 151n 0 ]
+alter @vsample[pwl] = [ 0 $&vdd_v 100n $&vdd_v 101n 0 ]
+alter @vdac[pwl] = [ 0 0 105n 0 106n 1.5 ]
+tran 0.1n 1000n
+let lsb_v = v(vref_src)[0]/256
+let vstart = 1e3
+let vend = -1e3
+meas tran vstart find v(vhold) at=161n
+meas tran vend find v(vhold) at=961n
+let droop = (vend - vstart)/lsb_v
+echo "droop_lsb = $&droop"
+let held = (vend - 1.5)/lsb_v
+echo "held_error_lsb = $&held"
 .endc
 .end

@@ -36,6 +36,13 @@ aout [sample_d dac_rst_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
 .include cells/ennbisect_analog.spice
 XADC vin vref clk sample dac_rst b7 b6 b5 b4 b3 b2 b1 b0 pd hl hr avdd 0 ennbisect_analog
 
+* INITIAL STATE
+* The co-simulated control drives its outputs low until RST_N acts, so at time
+* zero the sampler holds and both DAC top plates float, and the operating point
+* rests on leakage and gmin there. These nodes start where the reset state puts
+* them.
+.ic v(xadc.vhold)={vin} v(xadc.vdac)=0 v(xadc.xdac.lsb_top)=0
+
 .control
 save i(VDD) i(VREFS) v(avdd) v(vref_src)
 tran 0.5n 2.25u

@@ -29,10 +29,12 @@ XRP 0 pbias rps avddr sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 VRP avddr rps 0
 
 * COMPARATOR LOAD
-* CLK is held low, so the latches are never equalized and hold the window's
-* decision (HL high, HR low).
+* CLK is held low, so the latches are never equalized. VHOLD sits 50 mV above
+* VDAC and both latches resolve high at once. With the input inside the window
+* each latch had only LSB/2 of drive, and at ss_cold its low side was still
+* falling 1 us after PD, which moved the output stages' current with it.
 VDAC vdac 0 0.75
-VHOLD vhold 0 0.75
+VHOLD vhold 0 0.8
 VONP onp 0 {vref}
 VONM onm 0 {vref-lsb/2}
 VOPP opp 0 {lsb/2}

@@ -22,8 +22,36 @@ XSW2 SU NBIAS SA AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42
 XSD SU NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, holds SU up until NBIAS nears its final value at ss_cold
 XSP SU PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS PBL SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 PBR SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCK PDB SU sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, lifts SU past 1.2 V at ss_cold
+
+* WAKE-UP KICKS
+* NBIAS carries about 0.4 pF of comparator gates, and at ss_cold the core sat
+* near a fifth of its current for over 100 ns while SU held PBL to NBIAS. XKN
+* lifts NBIAS close to its final level on the PD edge, and XKR drops PBR, so
+* the PBIAS buffer, whose tail and pull-up hang on PBR, starts at once. XKY
+* turns XPD on for the first slew. Each lands high or low where its node's own
+* diode or loop takes the error out quickly.
+XKN PDB NBIAS sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; 340 fF
+XKR PD PBR sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 290 fF
+XKY PDB Y sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF
+
+* WAKE-UP BOOST
+* The comparator's regulating amplifiers take their bias from NBIAS and PBIAS
+* and slew their mirror gates at 1 to 3 uA, which took over 500 ns at ss_cold.
+* For about 50 ns after PD falls, XBN and XBP drive both lines hard, and the
+* lines' own diodes and buffer take them back before the first decision.
+XDR PDB PDL AVSS sky130_fd_pr__res_high_po_0p35 l=500 ; about 460 kOhm
+XDC PDL AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF
+XLIP PDLB PDL AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLIN PDLB PDL AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWNA WAKEB PDB WS AVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; NAND of PDB and PDLB
+XWNB WS PDLB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XWPA WAKEB PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWPB WAKEB PDLB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWIP WAKE WAKEB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XWIN WAKE WAKEB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBN NBIAS WAKEB AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 40 uA at ss_cold
+XBP PBIAS WAKE AVSS AVSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PBIAS REFERENCE
 XRS PBR NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.5 uA
@@ -67,4 +95,6 @@ CW4 DA AVSS 5f
 CW5 Y AVSS 5f
 CW6 SU AVSS 2f
 CW7 Z AVSS 2f
+CW8 WAKEB AVSS 2f
+CW9 PDLB AVSS 2f
 .ends bias

@@ -18,6 +18,7 @@ module ennbisect_control (
 
     logic [7:0] left, right;
     logic [2:0] step;   // decisions taken so far
+    logic       pd_at_fall; // PD at the last falling edge of CLK
 
     // DECISION
     logic       found, top_code, last_step;
@@ -38,6 +39,18 @@ module ennbisect_control (
         sum_next = {1'b0, left_next} + {1'b0, right_next};
     end
 
+    // WAKE-UP
+    // A START is taken only if PD was already low at the falling edge before
+    // it. When PD falls in the last half clock before an edge, the conversion
+    // starts one clock later, so the bias and the comparator have at least
+    // half a clock plus the first high half before the first decision.
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            pd_at_fall <= 1'b1;
+        else
+            pd_at_fall <= PD;
+    end
+
     // REGISTERS
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -54,7 +67,7 @@ module ennbisect_control (
             // The first midpoint goes out with DAC_RST falling. The DAC
             // delays its bottom plates behind DAC_RST, so the top plates are
             // released first and the first decision still gets a whole clock.
-            if (START && !PD) begin
+            if (START && !PD && !pd_at_fall) begin
                 SAMPLE  <= 1'b0;
                 DAC_RST <= 1'b0;
                 B       <= 8'd127;

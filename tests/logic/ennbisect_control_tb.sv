@@ -24,6 +24,7 @@ module ennbisect_control_tb;
     int index = 0;
     int failures = 0;
     int reference_mid [0:7];
+    int wake_phases [6] = '{2, 25, 45, 55, 75, 98};   // ns after a rising edge
 
     ennbisect_control dut (
         .CLK(CLK), .RST_N(RST_N), .PD(PD), .START(START), .HL(HL), .HR(HR),
@@ -165,6 +166,49 @@ module ennbisect_control_tb;
                   $sformatf("level %0d gave code %0d, ideal %0d", vin, code, ideal_code(vin)));
     endtask
 
+    // WAKE-UP
+    // Leaves power-down phase ns after a rising edge with START raised at the
+    // same moment, and checks that the conversion starts at the first rising
+    // edge after a falling edge that saw PD low, then runs it to the end.
+    task automatic wake(input int vin, input int phase);
+        int late_edges, edges, code, expected_code, expected_decisions;
+
+        reference(IDEAL, vin, expected_code, expected_decisions);
+        late_edges = (phase < PERIOD / 2) ? 0 : 1;
+
+        @(posedge CLK);
+        #phase;
+        level = vin;
+        mode = IDEAL;
+        index = 0;
+        PD = 1'b0;
+        START = 1'b1;
+
+        repeat (late_edges) begin
+            @(posedge CLK);
+            #SETTLE check_idle($sformatf("at the first edge after PD fell %0d ns past an edge", phase));
+        end
+        @(posedge CLK);
+        #SETTLE;
+        check(BUSY === 1'b1 && SAMPLE === 1'b0 && DAC_RST === 1'b0 && B === 8'd127,
+              $sformatf("no start %0d edges after PD fell %0d ns past an edge", late_edges + 1, phase));
+        START = 1'b0;
+
+        edges = 0;
+        while (BUSY === 1'b1 && edges < 12) begin
+            @(posedge CLK);
+            edges++;
+            #SETTLE;
+        end
+        code = int'(D);
+        check(EOC === 1'b1 && code == expected_code && edges == expected_decisions,
+              $sformatf("wake-up at phase %0d gave code %0d in %0d decisions, expected %0d in %0d",
+                        phase, code, edges, expected_code, expected_decisions));
+        check_idle($sformatf("after the wake-up conversion at phase %0d", phase));
+
+        @(negedge CLK) PD = 1'b1;
+    endtask
+
     // TESTS
     initial begin
         int code, decisions, total, most, previous;
@@ -262,6 +306,13 @@ module ennbisect_control_tb;
         repeat (2) @(posedge CLK);
         pulse_reset("in a conversion");
         convert(150000, IDEAL, 1'b0, 1'b0, code, decisions);
+
+        // wake-up at both halves of the clock
+        @(negedge CLK) PD = 1'b1;
+        foreach (wake_phases[n])
+            wake(45000 + n * 1000, wake_phases[n]);
+        @(negedge CLK) PD = 1'b0;
+        convert(90000, IDEAL, 1'b0, 1'b0, code, decisions);
 
         $display("failures = %0d", failures);
         if (failures > 0)

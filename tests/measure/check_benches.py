@@ -81,14 +81,16 @@ VREF = 1.5
 
 
 def wakeup_ns(phase_ns):
-    # PD and START cross VDD/2 at wake + 0.5 ns and the clock at 50.5 ns +
-    # k*100 ns. E0 is the first edge that sees START high, the code-127
-    # decision is registered at E1, and EOC crosses VDD/2 after the input
-    # bridge (0.1 ns), the co-simulator's output delay (1 ns) and half of
-    # its 1 ns output edge.
+    # PD and START cross VDD/2 at wake + 0.5 ns, the clock falls at 0.5 ns +
+    # k*100 ns and rises at 50.5 ns + k*100 ns, and each input bridge adds
+    # 0.1 ns. The control takes START at the rising edge after the first
+    # falling edge that saw PD low (E0), the code-127 decision is registered
+    # at E1, and EOC crosses VDD/2 after the co-simulator's output delay
+    # (1 ns) and half of its 1 ns output edge.
     wake = 450.0 + phase_ns
-    start_seen = wake + 0.5 + 0.1
-    first_edge = 50.5 + 100.0 * math.ceil((start_seen - 50.5) / 100.0)
+    pd_seen = wake + 0.5 + 0.1
+    falling = 0.6 + 100.0 * math.ceil((pd_seen - 0.6) / 100.0)
+    first_edge = falling - 0.1 + 50.0
     return first_edge + 100.0 + 0.1 + 1.0 + 0.5 - wake
 
 
@@ -109,11 +111,8 @@ def loop_margin(gain, pole1, pole2):
 # order the bench visits them. Neighbours alternate between high and low
 # margins so a value carried over from the previous loop shows.
 LOOP_POLE2 = {
-    "xon1a_l": 100e6, "xon1b_l": 20e6, "xon2a_l": 300e6, "xon2b_l": 30e6,
-    "xop1a_l": 200e6, "xop1b_l": 40e6, "xop2a_l": 150e6, "xop2b_l": 25e6,
-    "xon1a_t": 250e6, "xon1b_t": None, "xop1a_t": 60e6, "xop1b_t": 400e6,
-    "xon1a_r": 50e6, "xon1b_r": 500e6, "xon2a_r": 35e6, "xon2b_r": 120e6,
-    "xop1a_r": 45e6, "xop1b_r": 600e6, "xop2a_r": 80e6, "xop2b_r": 15e6,
+    "xin1a": 100e6, "xin1b": 20e6, "xin2a": 300e6, "xin2b": None,
+    "xip1a": 200e6, "xip1b": 40e6, "xip2a": 150e6, "xip2b": 25e6,
 }
 
 
@@ -161,6 +160,11 @@ CASES = [
     Case("wakeup_phase98", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 98},
          checks=[near("time_ns", wakeup_ns(98), 3), near("code", 127, 0),
                  near("code_error", 0, 0.01)]),
+    Case("wakeup_phase25", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 25},
+         checks=[near("time_ns", wakeup_ns(25), 3), near("code", 127, 0)]),
+    # PD falls after the falling edge, so the start waits one more clock
+    Case("wakeup_phase75", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 75},
+         checks=[near("time_ns", wakeup_ns(75), 3), near("code", 127, 0)]),
     # PD stays high past the end of the run
     Case("wakeup_no_eoc", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 1500},
          checks=[near("time_ns", 1e6, 0)]),
@@ -193,6 +197,10 @@ def build_deck(bench_text, case):
     deck = [title, f".param vdd={VDD}", f".param vref={VREF}"]
     for line in body:
         words = line.split()
+        # A converter stand-in has none of the inner nodes that the bench's
+        # .ic lines name, and ngspice stops on an .ic left with no node.
+        if case.subckt is None and words and words[0].lower() == ".ic":
+            continue
         if case.subckt is None and line.strip() == ANALOG_INCLUDE:
             deck.append(f".include {standin_path}")
             replaced += 1
