@@ -25,7 +25,8 @@ At 0 V and ff_hot the window is still 13.9 mV. There p1's source sits at
 further doubling of the p pairs' W/L (6/0.35 and 120/7) made it 14.4 mV, so it
 was not kept. The n-type mirror input must sit lower, which needs a regulated
 input (a standard-threshold device whose gate an amplifier drives so that its
-drain stays near 0.2 V). It is still open.
+drain stays near 0.2 V). The second comparator has such inputs, and its
+window at 0, 0.05, 1.45 and 1.5 V is 4.95 to 6.27 mV at every corner.
 
 Dead mirror loops at ss_cold
 ----------------------------
@@ -116,7 +117,7 @@ are estimated, not yet separated by simulation: the latch devices (nfet_01v8
 LSB) and the low-threshold copies in weak inversion (about 2.7 % of 6 uA per
 sigma for the p-type copies). The fix needs larger latch and mirror devices
 at lower current density, or fewer and larger copies, within the 25 ns time
-constant. It is still open.
+constant. The second cut below took it down to a sigma of 1.5 to 2.9 mV.
 
 Wake-up at ss_cold
 ------------------
@@ -128,3 +129,70 @@ bias settled in 491 ns at ss_cold. A faster start-up and a pull-up that acts
 only while PBIAS is far below its target brought this to 349 ns, which is
 still not enough. It is still open. The bias must settle within about 90 ns at
 ss_cold with some 5 pF on PBIAS, most of it the four latch floors.
+
+Window width under mismatch, second cut
+---------------------------------------
+
+The second comparator (regulated single-device mirror inputs, p-pair currents
+turned round by p-type mirrors, no latch floors, n1 7/0.35 and p1 24/0.35)
+brought the width sigma from 7.7 to 11 mV down to 1.5 to 2.9 mV, but the row
+is still missed. We recorded these attempts, each with 30 samples or with the
+sensitivity deck (``python3 benches/sensitivity.py --corner tt``, width sigma at
+0.1, 0.75 and 1.4 V):
+
+- A, the kept design: tt 0.53 to 10.00 mV (11 of 210 points outside), ss_cold
+  -1.16 to 10.85 mV (20 outside), ff_hot 2.50 to 9.63 mV (met). Sigma
+  2.36/1.50/1.54 mV at tt and 2.89/1.65/2.09 mV at ss_cold. The sensitivity
+  deck gives 2.29/1.30/1.29 mV at tt, close to the Monte Carlo figure.
+- B, L of 8 on the n1 mirror input, its copies and the p1 turnaround: sigma
+  1.87/1.09/1.09 mV, but the n1 input kept only 28 mV of headroom at ss_cold
+  and 1.4 V, and at ss_cold the clocked bench found no threshold within 5 mV,
+  because the larger mirror gates do not settle in the high half. Rejected.
+- C, 1:1 latch copies, latch devices twice as wide, n1 input 8/4: sigma
+  1.77/1.03/1.03 mV, clocked error 2.17 mV at ss_cold after code 191.
+  Rejected.
+- F, 6 uA fast followers: sigma 2.56/1.36/1.35 mV and a nominal width of
+  4.96 mV. G, latch area doubled at the same W/L: sigma 2.12/1.22/1.22 mV,
+  clocked error up to 3.75 mV at ss_cold. Neither was kept.
+- Latches of L 12 rose to about 0.95 V at ss_cold, past the output stages'
+  input range, and no decision was taken. Removing the fast followers' floor
+  current left 3 uA of floor from channel-length modulation and 1.4 uA in the
+  n2 tail with n1 off, so it was abandoned.
+
+At tt and 0.1 V the terms add to 5.23 mV squared, against 1.44 for a sigma of
+1.2 mV. With the three largest terms (p1 copies 1.35 mV, latch devices 1.19,
+n1 copies carrying only the follower floor 0.85) set to zero, the rest still
+gives 1.13 mV (1.28 at ss_cold). Each of those three would need a quarter of
+its sigma, which is 16 times the area and, at a fixed time constant, 16 times
+the current. The remaining power margin (0.362 of 0.65 mW at tt) buys about
+1.5 mV. The row stays open with its best figure, and the contribution table
+is in the window_core notes.
+
+Clocked window after a large step
+---------------------------------
+
+The clocked bench steps VDAC from code 127 to the code under test before each
+decision and reads both thresholds from the decisions. With the kept design
+the clocked thresholds differ from the static ones by 0.1 to 0.3 mV after a
+one-code step, but by 2.4 to 2.8 mV after the 0.375 V step down to code 63 at
+every corner, and by 1.25 to 2.5 mV after codes 191 and 247 at ss_cold. A step
+bench at ss_cold still showed 62 and 110 nA of imbalance at the L and R
+latches 48 ns after the step. Most of it is the n1 input decaying towards its
+floor current and the p1 turnaround at low current, and the n2 pair's 5 pF
+source node adds the rest. Slower follower floors (3 uA), quarter-area offset
+pairs, a later release of the equalization (15 to 30 ns after CLK falls) and
+2 pF on the follower references changed the figure by less than 1 mV.
+With code 64 before code 63 the error at tt is 0.19 mV, so the error is
+settling after the large step and not latch memory. With mismatch (10 samples
+at ss_cold, code 128) the clocked thresholds moved from the static ones by a
+sigma of about 1.8 mV (L) and 1.6 mV (R). The minimum-size input pairs of the
+output stages and the latches' small swing at the sampling edge are both in
+that figure and were not separated. The window_clocked row stays open.
+
+Stability bench phase wrap
+--------------------------
+
+At 0.1 V the n1 loops printed a margin of 464 degrees, because the phase at
+unity had wrapped a whole turn. The bench now reads the phase as a lag of 0
+to 360 degrees, so a real lag past 180 degrees still prints a negative
+margin.
