@@ -94,7 +94,8 @@ of ``signoff sim`` at the corner named.
      - 250 core-minutes of simulation.
      - serious
      - The model's agreement is to be computed in the convert runs. One
-       conversion takes about 8 s of one core at tt.
+       conversion takes about 17 s of ngspice at tt, with the co-simulator
+       keeping about 1.7 cores busy (repair 6 below).
      - The CI wall time, recorded in the closing note of each landing.
    * - R1
      - The first decision gets half a clock
@@ -122,3 +123,116 @@ of ``signoff sim`` at the corner named.
        sample and common mode.
      - Not covered yet: the linearity model that must use the midpoints is
        not built (listed as pending).
+   * - DR11
+     - The window's mismatch comes from the mirrors, the latches and the
+       floors
+     - Width sigma 7.7 mV at 0.75 V and 11 mV at 0.1 and 1.4 V (tt, 30
+       samples) against about 1.2 mV.
+     - blocker
+     - Second cut: regulated single-device mirror inputs, p-pair currents
+       turned round by p-type mirrors, no latch floors, n1 7/0.35 and p1
+       24/0.35. Width sigma now 1.5 to 2.9 mV.
+     - window_width with 30 samples at every corner (still pending), and
+       ``make sensitivity`` (contribution table in the window_core notes).
+   * - DR12
+     - Mirror compensation capacitors not connected
+     - Worst loop 45.5 degrees at ss, 85 C, 1.62 V and 1.4 V.
+     - serious
+     - Gate on G3 (first cut). The second cut has no regulated copies, and
+       its flipped-follower inputs need no compensation capacitor.
+     - mirror_stability at 0.1, 0.75 and 1.4 V, and the stability bench at
+       the crossings.
+   * - DR13
+     - Sampler and plate pfets not off at 1.62 V
+     - ff, 85 C, 1.62 V: a held 1.5 V drooped 2.4 LSB in 800 ns, and
+       1.494141 V converted to 253.
+     - serious
+     - pfet switch at L 0.7 behind one inverter chain, plate pfets at
+       L 0.25.
+     - code_top_low_supply, hold_fullscale_low_supply,
+       hold_pedestal_low_supply and powerdown_low_supply (ff_hot at
+       1.62 V), and hold_fullscale at every corner.
+   * - DR14
+     - The static window stands in for a clocked decision
+     - ss_cold: the clocked window moved 1.5 to 2 mV after a 0.375 V DAC
+       step.
+     - serious
+     - Clocked window bench, thresholds found from the decisions.
+     - window_clocked at every corner (pending: 2.4 to 2.8 mV after the step
+       to code 63).
+   * - DR15
+     - Standard-threshold mirrors at gm/Id 5 have no headroom
+     - A pfet_01v8 diode needs 1.55 V of Vsg at ss_cold.
+     - blocker
+     - Regulated single-device inputs at gm/Id 7 to 10, chosen from the
+       headroom table in the window_core notes.
+     - window_rails (met at every corner) and window_width.
+   * - DR16
+     - A one-transistor regulating amplifier slews
+     - 1 uA on 0.31 pF left a 0.9 % error 69 ns after a step at ss_cold.
+     - blocker
+     - Flipped-voltage-follower inputs whose follower bias covers the
+       slew, and a 50 ns wake-up boost on NBIAS and PBIAS.
+     - window_clocked, wakeup_phase and wakeup_phase_time over phase_ns 2,
+       25, 50, 75 and 98 at every corner.
+   * - DR17
+     - The width does not close at the rails even on the plan's targets
+     - 1.86 mV sigma at 0.1 V with 1 mV devices.
+     - blocker
+     - Fewest devices in the offset chain, and three recorded attempts
+       (failure notes).
+     - window_width (pending with its best figure).
+   * - DR18
+     - p1 cannot reach gm/Id 18 at a few um2
+     - 24/0.35 gives 15.3 at ff, 85 C with 16.3 fF of gate.
+     - serious
+     - p1 24/0.35, and the DAC re-trimmed for its load: one-unit bridge and
+       no termination capacitor.
+     - dac_error and the code rows.
+   * - DR19
+     - Speed and power of the second cut
+     - 409 uA and 0.74 mW at 20 uA tails.
+     - serious
+     - 13 uA tails, window_core at 198 uA at tt.
+     - active_power (0.362 mW at tt) and window_clocked.
+
+Repairs after the review of the first cut
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34
+
+   * - #
+     - Repair
+     - Covered by
+   * - 1
+     - The mirror compensation capacitors had their gate on the rail. Gate
+       moved to G3 in the first cut (worst loop 88.7 degrees at ss_cold).
+     - mirror_stability. The second cut replaced these mirrors.
+   * - 2
+     - The sampler's pfet switch and the DAC plate pfets were not off at
+       ff, 85 C and 1.62 V. See DR13.
+     - The four low-supply rows on ff_hot and hold_fullscale.
+   * - 3
+     - The window and stability benches used ideal bias sources and tap
+       sources and unloaded latches. They now take the bias, the divider and
+       two output stages.
+     - window_width, window_rails and mirror_stability run through them.
+       The measurement tests use stand-ins for the three cells.
+   * - 4
+     - The static window bench stood in for a clocked decision. A clocked
+       bench was added, and its mismatch run (10 samples at ss_cold, code 128)
+       gave 0.96 to 5.05 mV.
+     - window_clocked (pending).
+   * - 5
+     - At ss_cold every operating point needed source stepping. VHOLD, VDAC
+       and LSB_TOP float until RST_N acts, so the converter decks start them
+       where the reset state puts them. Of 72 conversions at the three
+       corners, 71 completed with gmin stepping and one directly.
+     - Every convert, wakeup, power and powerdown run.
+   * - 6
+     - A conversion takes 17.2 s of ngspice at tt with the co-simulator
+       keeping about 1.7 cores busy, not 8 s of one core. The sign-off runs
+       as many jobs in parallel as the cores divided by 1.7.
+     - The README, ``.ci/run``, and the CI time in the closing note.

@@ -67,7 +67,8 @@ not help, because the devices are below threshold.
 
 Fix: low-threshold switches with L of 0.35 (for low leakage in hold) at half
 the width (4 and 8 um), with dummies of 0.7 of the switch. Acquisition error
-is now 0.04 LSB at ss_cold and the worst pedestal 0.12 LSB at ff_hot.
+was then 0.04 LSB at ss_cold and the worst pedestal 0.12 LSB at ff_hot. The
+pfet switch was later lengthened (see Sampler and plate pfets at 1.62 V).
 
 Power-down leakage of short logic devices
 -----------------------------------------
@@ -123,12 +124,69 @@ Wake-up at ss_cold
 ------------------
 
 With PD falling 2 ns before a rising edge (phase_ns = 98) the first decision
-comes about 100 ns after PD. At ss_cold the bias then still has about 250 ns
-to go, and the first decision is wrong (VIN = 0 converted to 127). The first
-bias settled in 491 ns at ss_cold. A faster start-up and a pull-up that acts
-only while PBIAS is far below its target brought this to 349 ns, which is
-still not enough. It is still open. The bias must settle within about 90 ns at
-ss_cold with some 5 pF on PBIAS, most of it the four latch floors.
+came about 100 ns after PD. At ss_cold the bias then still had about 250 ns
+to go, and the first decision was wrong (VIN = 0 converted to 127). A faster
+start-up and a pull-up that acts only while PBIAS is far below its target
+brought the bias to 349 ns, which was still not enough.
+
+The control now takes START only if PD was already low at the falling clock
+edge before it, so the first decision comes at least 100 ns after PD. Even so,
+0.744141 and 1.494141 V converted to 126 at every phase at ss_cold with the
+second comparator. The bias was near its final value 70 ns after PD, but the
+comparator's followers slewed their mirror gates on 1 to 3 uA: GN1A was still
+at 0.47 V 200 ns after PD, GN2A at 0.55 V after 540 ns, and the latch nodes
+stayed near 0 V for 200 ns. A one-shot of about 50 ns in the bias (460 kOhm
+and 100 fF from PDB) now drives NBIAS up and PBIAS down right after PD falls.
+The time is 852 to 927 ns and the code within 1 LSB at every corner and at
+phase_ns 2, 25, 50, 75 and 98 (``signoff sim signoff/ennbisect.toml wakeup
+--corner C --at vin=0,0.744141,1.494141 --at phase_ns=2,25,50,75,98``,
+schematic).
+
+Sampler and plate pfets at 1.62 V
+---------------------------------
+
+At ff, 85 C and 1.62 V the low-threshold pfet switch (L 0.35) has its gate only
+0.12 V above a held 1.5 V. It leaked 78 nA, and the held 1.5 V drooped 2.4 LSB
+in 800 ns with VIN back at 0 V. The DAC plate pfets (L 0.15) drew 80 nA from
+VREF in power-down at the same point. We tried, on the hold bench:
+
+- L 0.7 and W 24: droop and pedestal added to -0.167 LSB, and the pedestal
+  was 0.189 LSB at ff_hot.
+- L 1 and W 34 (1.2 nA of leakage): a pedestal of -0.52 LSB at 1.5 V. A 4 um
+  change of the dummy moved it by 1.2 LSB, so the channel charge was too large
+  to cancel.
+- L 0.7 and W 12 with the old driver order: a pedestal of 0.15 to 0.25 LSB
+  at 0.9 to 1.2 V on ff_hot, or -1.2 LSB of acquisition error at 0.9 V on
+  ss_cold.
+
+Fix: one inverter chain turns off the nfet switch, then the pfet switch, then
+the pfet dummy and last the nfet dummy. The switches are nfet 9/0.35 and pfet
+18/0.7, the dummies 0.75 and 0.69 of them, and the plate pfets have L 0.25 at
+1.5 times the width. At ff_hot and 1.62 V the held 1.5 V now ends -0.045 LSB
+off after 800 ns, the worst pedestal is 0.136 LSB and the power-down current
+3.7 nA.
+
+DAC gain after the input pairs grew
+-----------------------------------
+
+With the second comparator, dac_error read -0.72 LSB at tt and -0.90 LSB at
+ff_hot and 1.62 V, a gain error that grows with the code. The new input pairs
+put about 28 fF on VDAC against the 10 fF that the bridge was trimmed for.
+A 400 fF unit can absorb at most about (Cu - Cp_L)/16, or 24 fF, through the
+bridge and the termination. The termination capacitor is now removed and the
+bridge is one unit, which leaves -0.07 to -0.34 LSB on the schematic.
+
+Operating point at ss_cold
+--------------------------
+
+At ss_cold every conversion's operating point needed source stepping after
+gmin stepping failed. Until RST_N acts, the co-simulated control drives SAMPLE
+and DAC_RST low, so VHOLD (0.81 V at ss_cold, set by leakage and gmin), VDAC
+and LSB_TOP float. The converter decks now start these three nodes where the
+reset state puts them. Direct Newton then reaches the same state, and of 72
+conversions at the three corners 71 completed with gmin stepping and one
+directly. Tracking and the DAC reset overwrite these values well before the
+first decision.
 
 Window width under mismatch, second cut
 ---------------------------------------
