@@ -102,32 +102,55 @@ test-measure: cosim
 # CROSSINGS
 # Each block's shortest bench once at every crossing of crossings/crossings.toml,
 # outside CI. signoff sim exits with 1 when a row misses, and every row line is
-# kept, the misses too. The model is not judged here.
+# kept, the misses too. The model is not judged here. Corners are separate
+# targets, so make -j runs several of them at once.
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_high \
 	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc \
 	sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := divider cdac hold startup powerdown stability window
 CROSSING_LEVELS := 0.0,1.494141,1.5
-JOBS ?= 4
+JOBS ?= 1
+CROSSING_ROWS := $(CROSSINGS:%=$(BUILD)/crossings/%/rows.txt)
 
 .PHONY: crossings
-crossings: cosim
-	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	@for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES) convert; do \
-	        points=""; [ $$bench = convert ] && points="--at vin=$(CROSSING_LEVELS)"; \
-	        status=0; \
-	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 $$points \
-	            -j $(JOBS) --out $(BUILD)/crossings/$$corner/$$bench \
-	            > $(BUILD)/crossings/$$corner-$$bench.txt 2>&1 || status=$$?; \
-	        [ $$status -le 1 ] || { echo "$$bench at $$corner did not run (exit $$status)"; exit 1; }; \
-	        grep -E '^row ' $(BUILD)/crossings/$$corner-$$bench.txt | grep -v '^row model_agreement,'; \
-	    done; \
-	done > $(BUILD)/crossings/rows.txt || { cat $(BUILD)/crossings/rows.txt; exit 1; }
+crossings: $(CROSSING_ROWS)
+	@cat $^ > $(BUILD)/crossings/rows.txt
 	@cat $(BUILD)/crossings/rows.txt
 
+$(BUILD)/crossings/%/rows.txt: cosim
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@for bench in $(CROSSING_BENCHES) convert; do \
+	    points=""; [ $$bench = convert ] && points="--at vin=$(CROSSING_LEVELS)"; \
+	    status=0; \
+	    signoff sim crossings/crossings.toml $$bench --corner $* --samples 0 $$points \
+	        -j $(JOBS) --out $(@D)/$$bench > $(@D)/$$bench.txt 2>&1 || status=$$?; \
+	    [ $$status -le 1 ] || { echo "$$bench at $* did not run (exit $$status)" >&2; exit 1; }; \
+	    grep -E '^row ' $(@D)/$$bench.txt | grep -v '^row model_agreement,' | sed 's/^/$* /'; \
+	done > $@.tmp
+	@mv $@.tmp $@
+
 # SENSITIVITY
+# Each window_core device's share of the window's mismatch, 1 mV in series
+# with its gate times its sigma, at three common modes, outside CI.
+SENSITIVITY_CORNER ?= tt
+SENSITIVITY_VCM ?= 0.1,0.75,1.4
+
 .PHONY: sensitivity
+sensitivity:
+	python3 benches/sensitivity.py --self-test
+	@mkdir -p $(BUILD)/sensitivity
+	python3 benches/sensitivity.py --corner $(SENSITIVITY_CORNER) --vcm $(SENSITIVITY_VCM) \
+	    --jobs 3 --out $(BUILD)/sensitivity/$(SENSITIVITY_CORNER) > $(BUILD)/sensitivity/$(SENSITIVITY_CORNER).txt
+	@cat $(BUILD)/sensitivity/$(SENSITIVITY_CORNER).txt
 
 # LAYOUT
 .PHONY: layout
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/window_core.gds
+
+# The script draws from the comparator netlist and writes the datasheet's
+# picture beside the GDS.
+$(BUILD)/layout/window_core.gds: layout/window_core.py cells/window_core.spice
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/window_core.py cells/window_core.spice $@ doc/window_core_layout.png
