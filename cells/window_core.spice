@@ -4,42 +4,38 @@
 * Flipped voltage followers. XC holds the pair's drain D one Vgs from VC and
 * steers the amplifier current into G, so the single input device XM carries
 * the pair current plus that bias. The bias is subtracted only at the tails,
-* and the latches take it as common current. VLOOP breaks the loop for the
-* stability bench and is a wire otherwise.
+* and the latches take it as common current. RLOOP is a short metal-1 strip
+* that the stability bench opens in AC to break the loop.
 .subckt input_n_fast D G VC PBIAS PD AVDD AVSS
 XM D SENSE AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gm/Id near 8
-VLOOP G SENSE 0
+RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
 XC G VC D AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XB G PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, covers the slew of G
 XK G PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CW D AVSS 10f
 .ends input_n_fast
 
 .subckt input_n_slow D G VC PBIAS PD AVDD AVSS
 XM D SENSE AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset chain, large area
-VLOOP G SENSE 0
+RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
 XC G VC D AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB G PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, its error reaches every copy
 XK G PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CW D AVSS 10f
 .ends input_n_slow
 
 .subckt input_p_fast D G VC NBIAS PDB AVDD AVSS
 XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gm/Id near 8
-VLOOP G SENSE 0
+RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
 XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA, covers the slew of G
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CW D AVSS 10f
 .ends input_p_fast
 
 .subckt input_p_slow D G VC NBIAS PDB AVDD AVSS
 XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=25 L=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; offset chain, large area
-VLOOP G SENSE 0
+RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
 XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, its error reaches every copy
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CW D AVSS 10f
 .ends input_p_slow
 
 * PD INVERTER
@@ -56,8 +52,6 @@ XVNR VNR AVSS AVSS sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kOhm
 XVPB VCP NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.8 L=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 2 uA
 XVPD VCP VCP VPR AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XVPR AVDD VPR AVSS sky130_fd_pr__res_high_po_0p35 l=200 ; about 200 kOhm
-CWVN VCN AVSS 20f
-CWVP VCP AVSS 20f
 
 * N INPUT PAIR
 XN1A DN1A VHOLD TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; W/L 20, 2.5 um2 on the DAC
@@ -208,38 +202,4 @@ XPD2 LM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 XPD3 RP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD4 RM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOADS
-CWN1 TN1 AVSS 5f
-CWP1 TP1 AVSS 5f
-CWN2 TN2 AVSS 20f
-CWP2 TP2 AVSS 40f
-CWD1 DN1A AVSS 10f
-CWD2 DN1B AVSS 10f
-CWD3 DN2A AVSS 20f
-CWD4 DN2B AVSS 20f
-CWD5 DP1A AVSS 10f
-CWD6 DP1B AVSS 10f
-CWD7 DP2A AVSS 30f
-CWD8 DP2B AVSS 30f
-CWG1 GN1A AVSS 10f
-CWG2 GN1B AVSS 10f
-CWG3 GN2A AVSS 10f
-CWG4 GN2B AVSS 10f
-CWG5 GP1A AVSS 10f
-CWG6 GP1B AVSS 10f
-CWG7 GP2A AVSS 10f
-CWG8 GP2B AVSS 10f
-CWT1 DTP1A AVSS 5f
-CWT2 DTP1B AVSS 5f
-CWT3 DTP2A_L AVSS 5f
-CWT4 DTP2A_R AVSS 5f
-CWT5 DTP2B_L AVSS 5f
-CWT6 DTP2B_R AVSS 5f
-CWT7 DT1 AVSS 5f
-CWT8 DT2 AVSS 5f
-CWL1 LP AVSS 10f
-CWL2 LM AVSS 10f
-CWL3 RP AVSS 10f
-CWL4 RM AVSS 10f
-CWE1 EQ AVSS 5f
 .ends window_core

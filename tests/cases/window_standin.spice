@@ -37,30 +37,3 @@ RRM RM MID 10k
 .subckt window_standin VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD CLK LP LM RP RM AVDD AVSS
 XLATCH VDAC VHOLD LP LM RP RM AVDD AVSS ideal_latches
 .ends window_standin
-
-* LOOP GAIN
-* T = gain / ((1 + s/pole1) (1 + s/pole2)), seen by the bench as -v(g)/v(sense)
-.subckt two_pole_loop G gain=100 pole1=1meg pole2=100meg
-VLOOP G SENSE 0
-G1 0 N1 SENSE 0 1m
-R1 N1 0 1k
-C1 N1 0 {1/(6.283185307179586e3*pole1)}
-G2 0 N2 N1 0 1m
-R2 N2 0 1k
-C2 N2 0 {1/(6.283185307179586e3*pole2)}
-E1 G 0 N2 0 {-gain}
-.ends two_pole_loop
-
-* WINDOW WITH MIRROR LOOPS
-* Every loop has its own second pole, so each printed margin names its loop.
-.subckt window_loops VDAC VHOLD OFFN_P OFFN_M OFFP_P OFFP_M NBIAS PBIAS PD CLK LP LM RP RM AVDD AVSS
-XLATCH VDAC VHOLD LP LM RP RM AVDD AVSS ideal_latches
-xin1a gn1a two_pole_loop pole2=100meg
-xin1b gn1b two_pole_loop pole2=20meg
-xin2a gn2a two_pole_loop pole2=300meg
-xin2b gn2b two_pole_loop gain=0.5 ; never reaches 0 dB
-xip1a gp1a two_pole_loop pole2=200meg
-xip1b gp1b two_pole_loop pole2=40meg
-xip2a gp2a two_pole_loop pole2=150meg
-xip2b gp2b two_pole_loop pole2=25meg
-.ends window_loops

@@ -135,9 +135,11 @@ POWERDOWN_NA = (VDD / 18e6 + VREF / (30e6 + 10)) * 1e9
 
 # CASES
 # A window_core bench names the stand-in subcircuit that replaces its core.
-# The others replace the converter level with the stand-in file.
-Case = namedtuple("Case", "name bench standin subckt params checks",
-                  defaults=(None, None, ()))
+# The others replace the converter level with the stand-in file. A command
+# bench (benches/NAME.py) gets the window stand-ins and the case's file as its
+# netlist, and a case with refused set must make it exit non-zero.
+Case = namedtuple("Case", "name bench standin subckt params checks refused",
+                  defaults=(None, None, (), False))
 
 ADC = "adc_standin.spice"
 WINDOW = "window_standin.spice"
@@ -184,7 +186,10 @@ CASES = [
     Case("window_no_right", "window", WINDOW, "window_standin", params={"window_right": 0.2},
          checks=[near("width_mv", -998, 1, count=None)]),
 
-    Case("stability_loops", "stability", WINDOW, "window_loops", checks=loop_checks()),
+    Case("stability_loops", "stability", "loops_standin.spice", checks=loop_checks()),
+    Case("stability_flat", "stability", "loops_flat_standin.spice", checks=loop_checks()),
+    Case("stability_no_strip", "stability", "loops_no_strip_standin.spice",
+         checks=[printed("phase_margin_deg", 0)], refused=True),
 ]
 
 
@@ -223,9 +228,41 @@ def build_deck(bench_text, case):
     return "\n".join(deck[:end] + overrides + deck[end:]) + "\n"
 
 
+def run_command(case, benches, folder, init_dir):
+    header = folder / "header.spice"
+    header.write_text(f".param vdd={VDD}\n.param vref={VREF}\n")
+    netlist = folder / "netlist.spice"
+    netlist.write_text((CASES_DIR / WINDOW).read_text() + "\n" + (CASES_DIR / case.standin).read_text())
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(init_dir))
+    environment.update({f"SIGNOFF_{name.upper()}": str(value)
+                        for name, value in (case.params or {}).items()})
+    try:
+        result = subprocess.run([sys.executable, str(benches / f"{case.bench}.py")], cwd=ROOT,
+                                env=environment, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        log = result.stdout.decode(errors="replace")
+        status = result.returncode
+    except subprocess.TimeoutExpired as timeout:
+        log = (timeout.stdout or b"").decode(errors="replace")
+        status = "timeout"
+    (folder / "run.log").write_text(log)
+
+    figures = parse_figures(log)
+    problems = [text for text in (check(figures) for check in case.checks) if text]
+    if case.refused:
+        if status == 0 or status == "timeout":
+            problems.append(f"status {status}, expected a refusal")
+    elif status != 0 or not figures:
+        problems.append(f"status {status} with {len(figures)} figures")
+    return problems, ""
+
+
 def run_case(case, benches, scratch, init_dir):
     folder = scratch / case.name
     folder.mkdir(parents=True, exist_ok=True)
+    if (benches / f"{case.bench}.py").exists():
+        return run_command(case, benches, folder, init_dir)
     try:
         deck = build_deck((benches / f"{case.bench}.sp").read_text(), case)
     except (OSError, ValueError) as error:
