@@ -38,10 +38,12 @@ FINGERS = {"XP2": 2, "XN2": 1}   # fingers a device, by name prefix; others from
 # CHANNEL
 # One met3 track a net, from the lower row up. Nets written together are a
 # matched group: side by side, of one length, and between two quiet nets.
+# A "-" leaves a track empty. VHOLD has one on each side, so that the DAC's
+# steps and the tail swing couple less onto the held input.
 LANES = [
     "AVSS", "OFFN_P OFFN_M", "NBIAS", "DP1A DP1B", "VCN", "GP1A GP1B",
     "XIP1A.SENSE XIP1B.SENSE", "PD", "DP2A DP2B", "VNR", "GP2A GP2B",
-    "XIP2A.SENSE XIP2B.SENSE", "TN1", "VHOLD VDAC", "TN2", "LP LM RP RM", "DT1",
+    "XIP2A.SENSE XIP2B.SENSE", "TN1", "-", "VHOLD - VDAC", "TN2", "LP LM RP RM", "DT1",
     "DTP1A DTP1B", "DT2", "DTP2A_L DTP2A_R DTP2B_L DTP2B_R", "TP1", "GN1A GN1B",
     "XIN1A.SENSE XIN1B.SENSE", "VCP", "DN1A DN1B", "PDB", "GN2A GN2B",
     "XIN2A.SENSE XIN2B.SENSE", "VPR", "DN2A DN2B", "TP2", "OFFP_P OFFP_M", "PBIAS",
@@ -370,7 +372,7 @@ lane_base = row_height[False] + 600 + band
 nets = sorted({d[k] for d in devices for k in "dgsbaz" if k in d})
 
 
-LANES = [n for n in LANES if n in nets] + [n for n in nets if n not in LANES]
+LANES = [n for n in LANES if n in nets or n == "-"] + [n for n in nets if n not in LANES]
 upper_edge = lane_base + len(LANES) * LANE + 300 + row_height[True]
 
 
