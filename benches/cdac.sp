@@ -1,5 +1,4 @@
 ennbisect cdac codes with the comparator load
-.param lsb={vref/256}
 
 * SUPPLIES AND REFERENCE
 VDD avdd 0 {vdd}
@@ -7,17 +6,12 @@ VREFS vref_src 0 {vref}
 RREF vref_src vref 10
 VPD pd 0 0
 
-* BENCH BIAS
-* bench bias; the bias cell replaces it in the converter
-INB avdd nbias 5u
-XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IPB pbias 0 5u
-XPB pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* BIAS AND OFFSET TAPS
+XBIAS pd nbias pbias avdd 0 bias
+XDIV vref pd onp onm opp opm avdd 0 offset_divider
 
-* COMPARATOR INPUTS
+* COMPARATOR INPUT
 VHOLD vhold 0 0.75
-VOFFNM offn_m 0 {vref-lsb/2}
-VOFFPP offp_p 0 {lsb/2}
 
 * RESET AND CODES
 * Reset until 100 ns, then codes 1, 127, 128, 254 and 255 every 100 ns.
@@ -32,13 +26,15 @@ VB1 b1 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
 VB0 b0 0 PWL(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd})
 
 XDAC b7 b6 b5 b4 b3 b2 b1 b0 dac_rst vdac vref avdd 0 cdac
-XWC vdac vhold vref offn_m offp_p 0 nbias pbias pd 0 lp lm rp rm avdd 0 window_core
+XWC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core
+XOUTL lp lm pd hl avdd 0 output_stage
+XOUTR rp rm pd hr avdd 0 output_stage
 
-* OUTPUT-STAGE GATES
-CLP lp 0 10f
-CLM lm 0 10f
-CRP rp 0 10f
-CRM rm 0 10f
+* WIRE LOADS BETWEEN BLOCKS
+CWL1 lp 0 10f
+CWL2 lm 0 10f
+CWR1 rp 0 10f
+CWR2 rm 0 10f
 
 .control
 save vdac vref_src xdac.lsb_top xdac.enable avdd
