@@ -186,8 +186,8 @@ of ``signoff sim`` at the corner named.
      - p1 cannot reach gm/Id 18 at a few um2
      - 24/0.35 gives 15.3 at ff, 85 C with 16.3 fF of gate.
      - serious
-     - p1 24/0.35, and the DAC re-trimmed for its load: one-unit bridge and
-       no termination capacitor.
+     - p1 24/0.35, and a DAC of 810 fF units (822 fF bridge, 110 fF
+       termination) trimmed for 43 fF on VDAC.
      - dac_error and the code rows.
    * - DR19
      - Speed and power of the second cut

@@ -176,6 +176,20 @@ A 400 fF unit can absorb at most about (Cu - Cp_L)/16, or 24 fF, through the
 bridge and the termination. The termination capacitor is now removed and the
 bridge is one unit, which leaves -0.07 to -0.34 LSB on the schematic.
 
+The drawn comparator put about 45 fF on VDAC, which that trim cannot absorb.
+The MIM density also moves the unit by +12.6 % at the high capacitor corner
+and -12.4 % at the low one while the comparator's gates stay put, so even an
+exact trim spreads over the corners. A 600 fF unit (no termination) read
++0.22 LSB on the schematic at ss_cold but -0.50 LSB at ff_hot and 1.62 V with
+17 fF added to VDAC. The units are now 20 um (813 fF at tt), with an 822 fF
+bridge and a 110 fF termination trimmed for 43 fF. The plate switches and the
+larger gate drivers are twice as wide. At code 128 the falling bits push
+plate 7 about 0.6 V below AVSS and its pfet slews it back, so XP7 is 64 um
+(settling at ss_cold 12.1 ns at 48 um, 9.8 ns at 64). dac_error is +0.11 to
++0.26 LSB on the schematic and -0.03 to -0.28 LSB with the extracted core, and
+the active power rose from 0.362 to 0.386 mW at tt (schematic), because the
+VREF current rose from 23 to 38 uA.
+
 Operating point at ss_cold
 --------------------------
 
