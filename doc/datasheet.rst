@@ -8,9 +8,17 @@ and one window comparator decides whether the held input lies within half an
 LSB of it. The control logic moves the interval's left or right end to the
 midpoint until the window claims the input, or for at most eight decisions.
 
-The figures here are from schematic runs of the benches through ``signoff``
-(no block is drawn yet). The run that gave each figure is named in the
-results table of the project's README.
+The comparator core (window_core) is drawn and every bench simulates its
+extracted netlist. The other analog blocks are still schematics. The run that
+gave each figure is named in the results table of the project's README.
+
+.. image:: window_core_layout.png
+   :alt: window_core layout, 430 by 118 um
+
+The drawn core is 50729 um2 (``signoff run signoff/window_core.toml``). The
+input and offset pairs are common-centroid with dummies at the row ends, the
+copies that feed the two latches are interleaved, and each matched group of
+nets runs on neighbouring tracks of one length.
 
 Pins
 ----
@@ -54,9 +62,14 @@ While idle the sampler tracks VIN, also through power-down. The first rising
 edge with START high and PD low (E0) opens the sampler, releases the DAC's
 top plates and puts code 127 on the DAC. The DAC moves its bottom plates a few
 ns after the top plates are released, so the first decision has a whole
-clock. The comparator's latches are equalized for about 10 ns after every
-rising edge, while the DAC settles, and each decision is registered at the next
-edge (E1 to E8).
+clock. The comparator's latches are equalized while CLK is high, when the DAC
+and the mirrors settle, and decide in the low half. Each decision is
+registered at the next rising edge (E1 to E8).
+
+A START is taken only if PD was already low at the falling edge of CLK before
+it, so when PD falls late in a clock period the conversion starts one clock
+later. A one-shot of about 50 ns in the bias drives the comparator's bias
+lines right after PD falls.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +96,11 @@ code. START during a conversion is ignored.
 Changes from the 5 V original
 -----------------------------
 
-- Supply of 1.62 to 1.98 V instead of 5 V. The mirrors, latches and output
-  stages were resized for the lower headroom, and the p-type mirror copies
-  use low-threshold cascodes.
+- Supply of 1.62 to 1.98 V instead of 5 V. Each pair drain is held by a
+  regulated single-device mirror input (a flipped voltage follower), because
+  a diode at a useful gm/Id needs more Vsg than 1.62 V leaves. The p-pair
+  currents are turned round by p-type mirrors, as in the original, so every
+  latch input is a sourced copy.
 - Low-threshold input and offset pairs (nfet_01v8_lvt, pfet_01v8_lvt), so that
   both pair types stay saturated with their gates at the rails at 1.62 V and
   -40 C.
@@ -95,15 +110,17 @@ Changes from the 5 V original
 - A timeout of eight decisions, so a conversion always ends.
 - Power-down, with a standard-threshold device held off in every supply path
   of the analog blocks, and a wake-up within 1 us.
-- Latch equalization after every clock edge, because a resolved latch at
-  these currents cannot recover within one clock.
+- Latch equalization while CLK is high, because a resolved latch at these
+  currents cannot recover within one clock.
 
 Known limits
 ------------
 
-- The window under mismatch is far wider than planned (see the failure notes),
-  so the window_width row is not met.
-- The window at 0 V common mode reaches 13.9 mV at ff_hot.
+- The window under mismatch is wider than planned (width sigma of 1.5 to
+  2.9 mV against about 1.2 mV, see the failure notes), so the window_width
+  row is not met at tt and ss_cold.
+- After a large DAC step the clocked thresholds move by a few mV from the
+  static ones, so the window_clocked row is not met.
 - The input-pair offset is not a common offset: it differs between the n and
   p pairs, so it moves across the range. The window bench prints the midpoint
   of the two thresholds for every sample.

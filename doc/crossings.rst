@@ -1,0 +1,170 @@
+Crossings
+=========
+
+The three sign-off corners pair each process with one supply and one
+temperature. We ran each block's shortest bench once more at the twelve
+crossings of the supply, temperature and passive ranges that the
+specification allows, outside CI:
+
+.. code-block:: sh
+
+   make -j 4 crossings JOBS=1
+
+The target runs ``signoff sim crossings/crossings.toml BENCH --corner C
+--samples 0`` for the divider, cdac, hold, startup, powerdown, stability and
+window benches, and convert at 0, 1.494141 and 1.5 V, and keeps every row
+line, the misses too, in ``build/crossings/rows.txt``. Rows that carry their
+own ``at`` (the low-supply rows at 1.62 V) are run with it at every crossing.
+
+First run
+---------
+
+The first run was made on the tree of the commit "Rows for wake-up over the
+clock phase, the held full scale, the low-supply fast corner and the clocked
+window", with the schematic comparator and the 400 fF DAC unit, on
+2026-12-25. It judged 216 row lines and met 205. The table gives the worst
+figure of each row at each crossing (schematic). A star marks a miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dac_error (LSB)
+     - hold_pedestal (LSB)
+     - hold_fullscale (LSB)
+     - divider_wake (ns)
+     - startup (ns)
+     - powerdown (nA)
+     - stability (deg)
+     - window_rails (mV)
+   * - ff_hot_low
+     - -0.344
+     - 0.136
+     - -0.045
+     - 9.0
+     - 380
+     - 3.7
+     - 64.4
+     - 5.71
+   * - ss_hot_low
+     - -0.059
+     - 0.106
+     - 0.000
+     - 12.1
+     - 488
+     - 0.3
+     - 65.2
+     - 5.32
+   * - ff_cold_high
+     - -0.291
+     - -0.186 *
+     - 0.092
+     - 6.4
+     - 293
+     - 0.1
+     - 86.3
+     - 5.66
+   * - ss_cold_high
+     - -0.040
+     - -0.123
+     - 0.010
+     - 9.4
+     - 381
+     - 0.0
+     - 84.4
+     - 5.11
+   * - ss_cold_low_rc
+     - -0.375
+     - 0.165 *
+     - 0.091
+     - 6.3
+     - 303
+     - 0.7
+     - 89.4
+     - 5.34
+   * - ss_hot_low_rc
+     - -0.356
+     - 0.133
+     - -0.006
+     - 6.3
+     - 348
+     - 0.6
+     - 56.7
+     - 5.72
+   * - ff_cold_high_rc
+     - -0.052
+     - 0.127
+     - 0.128
+     - 12.0
+     - 442
+     - 0.7
+     - 84.1
+     - 5.27
+   * - ff_hot_high_rc
+     - -0.067
+     - 0.108
+     - -0.029
+     - 27.2 *
+     - 500.0 *
+     - 3.8
+     - 84.0
+     - 5.76
+   * - sf_cold
+     - -0.218
+     - 0.157 *
+     - 0.069
+     - 9.1
+     - 412
+     - 0.5
+     - 87.7
+     - 5.15
+   * - sf_hot
+     - -0.199
+     - 0.114
+     - -0.014
+     - 15.0
+     - 479
+     - 0.9
+     - 72.3
+     - 5.47
+   * - fs_cold
+     - -0.176
+     - 0.135
+     - 0.136
+     - 8.2
+     - 358
+     - 0.7
+     - 85.2
+     - 5.13
+   * - fs_hot
+     - -0.185
+     - 0.107
+     - -0.218 *
+     - 8.9
+     - 415
+     - 6.2
+     - 59.1
+     - 7.83
+
+Every conversion at every crossing gave the exact code (typ_ends, typ_code,
+code, code_mid and code_top_low_supply at 0, 1.494141 and 1.5 V). The rows at
+1.62 V also missed at ff_cold_high (hold_fullscale_low_supply 0.153 LSB,
+hold_pedestal_low_supply 0.152 LSB), ss_cold_low_rc (0.165 LSB) and sf_cold
+(0.157 LSB).
+
+Misses
+------
+
+- The pedestal of the held input at the decision state leaves the 0.15 LSB
+  budget at ff_cold_high, ss_cold_low_rc and sf_cold. The dummies cancel the
+  switches' channel charge only at one ratio of n to p charge, and that ratio
+  moves with process skew and temperature.
+- The held 1.5 V drooped -0.218 LSB in 800 ns at fs_hot, because the
+  low-threshold pfet switch leaks 7.5 nA there, against 1.9 nA at ff_hot and
+  1.62 V.
+- divider_wake took 27.2 ns at ff_hot_high_rc. The taps reach 97 % in 10 ns
+  and then creep, because the high-resistance string is slower with high
+  passives.
+- startup took 500.0 ns at ff_hot_high_rc (a real settling time, not the end of
+  the window). The PBIAS probe current is the last to enter its 10 % band,
+  after the wake-up boost overshoots.
