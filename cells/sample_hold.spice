@@ -6,10 +6,13 @@
 * switch, then the pfet dummy and last the nfet dummy. Each device acts alone,
 * which keeps the pedestal flat over level and supply. With both switches
 * turning off together the pedestal rose to 0.25 LSB at 1 V on ff_hot.
+* XI2N is narrow on purpose. The slow fall of GATE_N lets more of the nfet
+* channel charge leave through the source, which narrows the spread of the
+* pedestal over level, process and temperature by about a fifth.
 XI1P SAMPLE_N SAMPLE AVDD AVDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XI1N SAMPLE_N SAMPLE AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI2P GATE_N SAMPLE_N AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XI2N GATE_N SAMPLE_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI2N GATE_N SAMPLE_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow turn-off edge
 XI3P SAMPLE_B GATE_N AVDD AVDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XI3N SAMPLE_B GATE_N AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XI4P DUMMY_P SAMPLE_B AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,10 +30,11 @@ XSN VIN GATE_N VHOLD AVSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.35 ad=2.61 as=2.61
 XSP VIN SAMPLE_B VHOLD AVDD sky130_fd_pr__pfet_01v8_lvt W=18 L=0.7 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * DUMMIES
-* The nfet dummy is 0.75 of its switch and the pfet dummy 0.69, because the
+* The nfet dummy is 0.76 of its switch and the pfet dummy 0.715, because the
 * hold side takes more than half of the channel charge with the 1 kOhm source.
-XDN VHOLD DUMMY_N VHOLD AVSS sky130_fd_pr__nfet_01v8_lvt W=6.75 L=0.35 ad=1.96 as=1.96 pd=14.08 ps=14.08
-XDP VHOLD DUMMY_P VHOLD AVDD sky130_fd_pr__pfet_01v8_lvt W=12.45 L=0.7 ad=3.61 as=3.61 pd=25.48 ps=25.48
+* Both ratios are the minimax over the locked corners and the crossings.
+XDN VHOLD DUMMY_N VHOLD AVSS sky130_fd_pr__nfet_01v8_lvt W=6.84 L=0.35 ad=1.98 as=1.98 pd=14.26 ps=14.26
+XDP VHOLD DUMMY_P VHOLD AVDD sky130_fd_pr__pfet_01v8_lvt W=12.87 L=0.7 ad=3.73 as=3.73 pd=26.32 ps=26.32
 
 * HOLD CAPACITOR
 XCH VHOLD AVSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 ; 4.0 pF
