@@ -268,3 +268,86 @@ At 0.1 V the n1 loops printed a margin of 464 degrees, because the phase at
 unity had wrapped a whole turn. The bench now reads the phase as a lag of 0
 to 360 degrees, so a real lag past 180 degrees still prints a negative
 margin.
+
+LVS and the loop-break sources
+------------------------------
+
+Each mirror loop was broken for the stability bench by an ideal 0 V source,
+and the comparator carried its estimated wire loads as ideal capacitors. LVS
+refuses both, and ``signoff extract`` alone had matched with the capacitors
+present, so only ``signoff run`` showed it. Each loop now closes through a
+0.4 by 0.8 um metal-1 strip that the script draws, the drawn block has no
+estimated loads, and the stability bench opens the strip in a second AC run.
+On the schematic this gives the same loop gain as the 0 V source within
+0.001 dB and 0.001 degrees for all eight loops.
+
+Layout loads on VDAC and VHOLD
+------------------------------
+
+In the first drawing every input-pair half had its own gate strap across the
+channel, which put 28.4 fF of wiring on VDAC, and the DAC error at tt went
+from -0.72 LSB (schematic) to -1.73 LSB (extracted, old trim). The two VDAC
+halves now share one gate bar and one strap (17.8 fF), and the DAC is trimmed
+for the drawn load (see DAC gain after the input pairs grew).
+
+Two changes to the tracks were tried and dropped. Putting AVDD between the L
+and R latch tracks cut their coupling from 28 to 0.9 fF but moved the clocked
+window from 0.46/0.48/1.31 mV to 0.73/0.79/1.09 mV (tt, ff_hot, ss_cold), and
+putting each mirror group in one tier widened the block from 430 to 512 um.
+
+The drawn core couples onto VHOLD: VDAC 1.93 fF, the p1 and n1 drains 3.6 and
+1.8 fF, the tails 1.9 and 2.8 fF, PD 1.4 fF and the R latch 1.1 fF. The DAC's
+step before a decision then kicks the held input by about 0.16 LSB per volt of
+level, and hold_pedestal read 0.279 LSB at tt with the extracted core. We
+recorded these attempts (``signoff sim signoff/ennbisect.toml hold --corner C``):
+
+- The sampler refit below, which is better on both cores: 0.236 LSB at tt and
+  0.229 LSB at ss_cold.
+- A 6.3 pF hold capacitor: 0.155 and 0.147 LSB, but the acquisition of 0.9 V
+  at ss_cold went to -0.97 LSB. Rejected.
+- An empty track on each side of VHOLD (VDAC coupling 1.13 fF): 0.187 LSB at
+  tt and 0.207 LSB at ss_cold. Kept.
+
+The rest sits in the input pairs' own cells and straps. A grounded shield
+under the VHOLD straps, or a bootstrapped sampler that drives the hold node
+harder, is what remains, and the hold rows stay listed until then.
+
+Pedestal at cold and skewed crossings
+-------------------------------------
+
+With the nfet switch turning off first, the nfet dummy undercompensated at 0 V
+when the gate drive is high (ff, -40 C, 1.98 V gave -0.19 LSB) and
+overcompensated at mid scale at ss and sf, -40 C (+0.17 LSB). Dummy ratios
+alone reached 0.17 LSB at best over the fourteen corners. A slower fall of the
+nfet switch's gate (XI2N W from 4 to 1) with dummy ratios of 0.76 and 0.715
+gives 0.147 LSB at worst on the schematic core. A slower rise of the pfet
+gate was worse (0.169 LSB).
+
+Held full scale at fs, 85 C
+---------------------------
+
+At fs, 85 C and 1.62 V the low-threshold pfet switch leaks 7.5 nA with its gate
+only 0.12 V beyond its source, and the held 1.5 V droops 0.25 LSB in 800 ns. A
+longer device at the same W/L helps too little (25.7/1.0 leaks 3.6 nA, 36/1.4
+leaks 2.5 nA with four times the channel charge), and a standard-threshold
+pfet brings back the dead band at ss_cold. A bootstrapped switch is the fix.
+It is listed as open.
+
+Divider wake-up at ff, 85 C with high passives
+----------------------------------------------
+
+divider_wake took 27.2 ns at ff, 85 C, 1.62 V with high passives. While the
+comparator's drains resettle after PD, the n offset pair's gates (about
+5.5 pF) feed about 0.17 uA back into the tap, which has about 400 Ohm behind
+it. The string now has ends of 34 units and a middle of 15, which halves the
+tap resistance and doubles the string current (14.8 uA at tt). The wake-up
+is 8.4 ns there (extracted core).
+
+Start-up at ff, 85 C with high passives
+---------------------------------------
+
+startup took 500.0 ns at ff, 85 C, 1.62 V with high passives. After the 50 ns
+wake-up boost the NBIAS probe current overshoots to 18 times its final value,
+and the bias core recovers with a time constant of about 150 ns. It is met at
+the three sign-off corners and the other eleven crossings, and listed as
+open.

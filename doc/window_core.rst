@@ -24,8 +24,9 @@ settle, and decide in the low half. Each latch node has a PD clamp, so in
 power-down all four nodes sit at AVSS and both output stages read a defined
 state.
 
-All figures below are from schematic runs with estimated wire loads. Nothing
-of the core is drawn yet.
+The figures in the design sections below are from schematic runs with
+estimated wire loads, made before the core was drawn. The Layout section at
+the end gives the drawn core and its extracted figures.
 
 Ports
 -----
@@ -445,3 +446,54 @@ which costs width at the rails, as attempt F shows), and the latches must
 regenerate far enough by the end of the low half that the output stages'
 offset no longer counts, or the output stages need input pairs of far larger
 area.
+
+Layout
+------
+
+The core is drawn by ``layout/window_core.py``, a klayout.db script that reads
+the comparator netlist, so every device is drawn at its netlist size and named
+by its instance. The script splits wide devices into fingers of at most 11 um
+and leaves the merge to LVS. ``make layout`` writes the GDS under ``build/``
+and the picture in the datasheet.
+
+Two rows face each other across a channel of met3 tracks, p devices above and
+n devices below, in six columns:
+
+- the input pairs n1 and p1 as A B B A with a dummy at each end, the two B
+  (VDAC) halves on one gate bar and one strap,
+- the mirror inputs of n1 and n2, each between its L and R copies,
+- the latches as L R R L, diodes in one tier and cross-coupled devices in the
+  next, with the p1 and p2 turnarounds above them,
+- n2 as A B B A A B B A and p2 in two rows of eight (A B B A A B B A over
+  B A A B B A A B), with dummies at the row ends.
+
+Matched nets run on neighbouring tracks of one length, and VHOLD has an empty
+track on each side. Each mirror loop closes through a 0.4 by 0.8 um metal-1
+strip (RLOOP), which the stability bench opens in AC. In the extracted
+netlist the strip is found by its two nets.
+
+.. list-table:: Drawn core (``signoff run signoff/window_core.toml``, extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 50729 um2
+   * - DRC, LVS
+     - no violation, 142 devices and 16 ports match
+   * - wiring
+     - 5562 fF
+   * - VDAC to VHOLD coupling
+     - 1.13 fF (1.93 fF before the empty tracks)
+   * - width at 0.75 V, tt / ss_cold / ff_hot
+     - 5.82 / 5.71 / 6.01 mV (schematic at tt 5.77 mV)
+   * - width change for 1 mV/mm of gate offset in x / y
+     - +5.3 / -0.45 uV (flat copy of the drawn device list at tt)
+
+The planted layout fault (``tests/faults/pair_unit_swapped.patch``) draws the
+third unit of each input pair as its A device, and LVS catches it.
+
+The drawn core couples about 10 fF of switching wiring onto VHOLD (tails,
+first-stage drains, VDAC, PD and the R latch), and the hold rows read 0.19 to
+0.21 LSB of pedestal at tt and ss_cold with it, against 0.09 to 0.12 LSB with
+the schematic core. The failure notes give the attempts.
