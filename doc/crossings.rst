@@ -168,3 +168,36 @@ Misses
 - startup took 500.0 ns at ff_hot_high_rc (a real settling time, not the end of
   the window). The PBIAS probe current is the last to enter its 10 % band,
   after the wake-up boost overshoots.
+
+Mends
+-----
+
+Each miss was run again at its crossing with ``signoff sim
+crossings/crossings.toml BENCH --corner C --samples 0`` after the change
+named, on the extracted comparator core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miss
+     - Change
+     - After
+   * - divider_wake, ff_hot_high_rc
+     - divider ends of 34 units, halving the tap resistance
+     - 8.4 ns, met. Kept as divider_wake_low_supply (ff_hot at 1.62 V,
+       3.6 ns), which has the crossing's supply and temperature but low
+       passives.
+   * - hold_pedestal, ff_cold_high, ss_cold_low_rc, sf_cold
+     - slower nfet switch turn-off, dummies refitted over fourteen corners
+     - 0.14 to 0.15 LSB on the schematic core, but 0.29 to 0.33 LSB on the
+       extracted core (see the failure notes). Listed as pending.
+   * - hold_fullscale, fs_hot
+     - none
+     - the pfet switch still leaks 7.5 nA and droops 0.25 LSB. Listed as
+       pending.
+   * - startup, ff_hot_high_rc
+     - none
+     - 500.0 ns. Listed as pending.
+
+The crossings were not run again as a whole after the comparator core was
+drawn and the DAC unit grew.
