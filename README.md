@@ -73,9 +73,15 @@ the machine.
 ## Getting started
 
 The project needs ngspice 45 with d_cosim and its Icarus library, Icarus
-Verilog, Yosys with `read_slang`, GNU make, and `signoff`, the project's
+Verilog, Yosys with `read_slang`, GNU make, KLayout's Python module (in
+`$PYTHON_EXE`) for the comparator layout, and `signoff`, the project's
 sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off. The sky130A PDK is expected in `$PDK_ROOT`.
+
+The comparator core is drawn by a script, and every bench simulates its
+extracted netlist, so the layout must be built first:
+
+    make layout
 
 One conversion at the typical corner on the schematic, printing the code:
 
@@ -90,13 +96,21 @@ CI runs `.ci/run`, which builds everything, runs the tests and then
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
 
+Two targets run outside CI and their results are kept in the notes:
+`make sensitivity` (each comparator device's share of the window's mismatch,
+in the window_core notes) and `make -j 4 crossings` (each block's shortest
+bench at the crossings of the supply, temperature and passive ranges, in the
+crossings notes).
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `ennbisect_analog.spice`, the analog level that the decks include |
+| `layout/` | the klayout.db script that draws window_core |
 | `rtl/` | `ennbisect_control.sv`, the conversion control |
-| `benches/` | the ngspice decks that `signoff` runs |
+| `benches/` | the ngspice decks that `signoff` runs, the stability bench that finds the loop strips in an extracted netlist, and the sensitivity deck |
+| `crossings/` | the configuration of the crossing corners |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | logic testbenches, measurement tests, their cases and the planted faults |
-| `doc/` | datasheet, design review and failure notes |
+| `doc/` | datasheet, design review, failure notes, window_core notes and crossings notes |
