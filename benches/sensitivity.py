@@ -274,22 +274,21 @@ def headroom(corner, supply, vcm, workdir):
 
 def print_headroom(corner, supply, vcms, workdir):
     results = {vcm: headroom(corner, supply, vcm, workdir) for vcm in vcms}
-    print(f"\nheadroom at {corner}, {supply} V: |Vds| - |Vdsat| in mV (drain current in uA)")
-    print(f"{'branch':<22}" + "".join(f"{f'{vcm} V':>16}" for vcm in vcms))
-    for label, device, _ in HEADROOM_DEVICES:
-        cells = []
-        for vcm in vcms:
-            vds, vdsat, current, _ = results[vcm][device]
-            cells.append(f"{1000 * (abs(vds) - abs(vdsat)):8.0f} ({1e6 * abs(current):5.1f})")
-        print(f"{label:<22}" + "".join(f"{cell:>16}" for cell in cells))
-    print(f"\ngm/Id at {corner}, {supply} V, in 1/V (blank below 0.1 uA)")
-    print(f"{'branch':<22}" + "".join(f"{f'{vcm} V':>10}" for vcm in vcms))
-    for label, device, _ in HEADROOM_DEVICES:
-        cells = []
-        for vcm in vcms:
-            _, _, current, gm = results[vcm][device]
-            cells.append(f"{gm / abs(current):10.1f}" if abs(current) > 1e-7 else " " * 10)
-        print(f"{label:<22}" + "".join(cells))
+    def margin(vds, vdsat, current, gm):
+        return f"{1000 * (abs(vds) - abs(vdsat)):8.0f} ({1e6 * abs(current):5.1f})"
+
+    def gm_id(vds, vdsat, current, gm):
+        return f"{gm / abs(current):.1f}" if abs(current) > 1e-7 else ""
+
+    tables = [
+        (f"headroom at {corner}, {supply} V: |Vds| - |Vdsat| in mV (drain current in uA)", margin, 16),
+        (f"gm/Id at {corner}, {supply} V, in 1/V (blank below 0.1 uA)", gm_id, 10),
+    ]
+    for title, cell, width in tables:
+        print(f"\n{title}")
+        print(f"{'branch':<22}" + "".join(f"{f'{vcm} V':>{width}}" for vcm in vcms))
+        for label, device, _ in HEADROOM_DEVICES:
+            print(f"{label:<22}" + "".join(f"{cell(*results[vcm][device]):>{width}}" for vcm in vcms))
 
 
 # TABLE

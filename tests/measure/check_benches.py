@@ -228,6 +228,20 @@ def build_deck(bench_text, case):
     return "\n".join(deck[:end] + overrides + deck[end:]) + "\n"
 
 
+def run_logged(command, cwd, environment, folder):
+    # the status is "timeout" when the run was stopped
+    try:
+        result = subprocess.run(command, cwd=cwd, env=environment, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        log = result.stdout.decode(errors="replace")
+        status = result.returncode
+    except subprocess.TimeoutExpired as timeout:
+        log = (timeout.stdout or b"").decode(errors="replace")
+        status = "timeout"
+    (folder / "run.log").write_text(log)
+    return log, status
+
+
 def run_command(case, benches, folder, init_dir):
     header = folder / "header.spice"
     header.write_text(f".param vdd={VDD}\n.param vref={VREF}\n")
@@ -237,17 +251,8 @@ def run_command(case, benches, folder, init_dir):
                        SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(init_dir))
     environment.update({f"SIGNOFF_{name.upper()}": str(value)
                         for name, value in (case.params or {}).items()})
-    try:
-        result = subprocess.run([sys.executable, str(benches / f"{case.bench}.py")], cwd=ROOT,
-                                env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        log = result.stdout.decode(errors="replace")
-        status = result.returncode
-    except subprocess.TimeoutExpired as timeout:
-        log = (timeout.stdout or b"").decode(errors="replace")
-        status = "timeout"
-    (folder / "run.log").write_text(log)
-
+    log, status = run_logged([sys.executable, str(benches / f"{case.bench}.py")], ROOT,
+                             environment, folder)
     figures = parse_figures(log)
     problems = [text for text in (check(figures) for check in case.checks) if text]
     if case.refused:
@@ -270,17 +275,7 @@ def run_case(case, benches, scratch, init_dir):
     (folder / "deck.sp").write_text(deck)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir))
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                timeout=TIMEOUT_S)
-        log = result.stdout.decode(errors="replace")
-        status = result.returncode
-    except subprocess.TimeoutExpired as timeout:
-        log = (timeout.stdout or b"").decode(errors="replace")
-        status = "timeout"
-    (folder / "run.log").write_text(log)
-
+    log, status = run_logged(["ngspice", "-b", "deck.sp"], folder, environment, folder)
     figures = parse_figures(log)
     problems = [text for text in (check(figures) for check in case.checks) if text]
     if status != 0 or not figures:
