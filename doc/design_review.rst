@@ -233,6 +233,8 @@ Repairs after the review of the first cut
      - Every convert, wakeup, power and powerdown run.
    * - 6
      - A conversion takes 17.2 s of ngspice at tt with the co-simulator
-       keeping about 1.7 cores busy, not 8 s of one core. The sign-off runs
-       as many jobs in parallel as the cores divided by 1.7.
+       keeping up to 1.7 cores busy, not 8 s of one core. With the cores
+       divided by 1.7 in parallel the CI took 34:51 and 163 core-minutes,
+       with the machine 42 % idle, so the sign-off now runs one job a
+       core.
      - The README, ``.ci/run``, and the CI time in the closing note.

@@ -66,9 +66,11 @@ signoff/ennbisect.toml convert --corner tt --at vin=0.75` writes took 17.2 s
 wall and 19.1 s of CPU (user and system) when run by `ngspice -b` alone on
 2026-12-25. The CPU time exceeds the wall time because the Icarus
 co-simulator runs beside ngspice, and it has been seen to keep up to 1.7 cores
-busy. CI therefore runs the sign-off with the cores divided by 1.7 in
-parallel (five on eight cores), so that the conversions do not oversubscribe
-the machine.
+busy. With the cores divided by 1.7 in parallel (five on eight cores) the
+whole CI took 34:51 wall and 163 core-minutes (user and system) on
+2026-12-25, with the machine 42 % idle, because most runs (the window's
+mismatch samples and the clocked window) have no co-simulator. CI now runs
+one job a core.
 
 ## Getting started
 
