@@ -131,7 +131,8 @@ of ``signoff sim`` at the corner named.
      - blocker
      - Second cut: regulated single-device mirror inputs, p-pair currents
        turned round by p-type mirrors, no latch floors, n1 7/0.35 and p1
-       24/0.35. Width sigma now 1.5 to 2.9 mV.
+       24/0.35. Width sigma now 1.5 to 2.9 mV on the schematic and 1.2 to
+       2.7 mV with the drawn core.
      - window_width with 30 samples at every corner (still pending), and
        ``make sensitivity`` (contribution table in the window_core notes).
    * - DR12
@@ -158,8 +159,8 @@ of ``signoff sim`` at the corner named.
        step.
      - serious
      - Clocked window bench, thresholds found from the decisions.
-     - window_clocked at every corner (pending: 2.4 to 2.8 mV after the step
-       to code 63).
+     - window_clocked at every corner (pending: 2.9 to 6.2 mV after the step
+       to code 63 with the drawn core).
    * - DR15
      - Standard-threshold mirrors at gm/Id 5 have no headroom
      - A pfet_01v8 diode needs 1.55 V of Vsg at ss_cold.
@@ -224,7 +225,7 @@ Repairs after the review of the first cut
      - The static window bench stood in for a clocked decision. A clocked
        bench was added, and its mismatch run (10 samples at ss_cold, code 128)
        gave 0.96 to 5.05 mV.
-     - window_clocked (pending).
+     - window_clocked (pending, 6.2 mV at ss_cold with the drawn core).
    * - 5
      - At ss_cold every operating point needed source stepping. VHOLD, VDAC
        and LSB_TOP float until RST_N acts, so the converter decks start them

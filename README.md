@@ -25,41 +25,55 @@ and never more than eight.
 
 ## Results
 
-Every figure below is from transistor-level schematic runs of `signoff`
-(models configuration `signoff/ennbisect.toml`), with the control RTL running
-in ngspice through d_cosim. Nothing is drawn or extracted yet, and the
+The comparator core (window_core) is drawn, and every figure below is from
+transistor-level runs of `signoff` (configuration `signoff/ennbisect.toml`)
+with window_core as its extracted netlist and the other analog blocks as
+schematics, with the control RTL running in ngspice through d_cosim. The
 real-number model is not built. Rows that are not met are listed in
 `signoff/pending` with their best figure.
 
-All figures are from the CI run of 2026-12-24 (`.ci/run` on a clean clone,
-signoff 1.6c, 547 s wall on this 8-core machine), schematic, worst case over
-the corners tt, ss_cold and ff_hot unless a corner is named.
+All figures are from the CI run of commit 282339c on 2026-12-25 (`.ci/run` on
+a clean clone, signoff 1.6c, 24:51 wall on this 8-core machine), worst case
+over the corners tt, ss_cold and ff_hot unless a corner is named. "Extracted"
+means the extracted comparator core with schematic neighbours.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| typ_ends | every conversion ends, tt | 24 of 24 | schematic | met |
-| typ_code | within 1 LSB, tt | 1 LSB (0 at 20 of 24 levels) | schematic | met |
-| code | within 1 LSB, every corner | 1 LSB | schematic | met |
-| code_mid (project) | codes 120 to 126 within 1 LSB | 0 LSB | schematic | met |
-| window_width | 1.76 to 9.96 mV, 30 samples | -43.6 to 30.7 mV (nominal 6.3 to 9.9 mV) | schematic | not met |
-| window_rails (project) | 0.5 to 11.72 mV at 0, 0.05, 1.45, 1.5 V | 6.4 to 13.9 mV | schematic | not met (ff_hot, 0 V) |
-| wakeup_time | at most 1000 ns | 900.3 ns | schematic | met |
-| wakeup_code | within 1 LSB | 127 LSB at ss_cold, phase_ns = 98 | schematic | not met |
-| wakeup_mid (project) | within 1 LSB | 8 LSB at ss_cold, phase_ns = 98 | schematic | not met |
-| powerdown_current | at most 200 nA, ff_hot | 3.3 nA | schematic | met |
-| active_power | at most 0.65 mW, tt | 0.400 mW | schematic | met |
-| mirror_stability | at least 45 degrees | 48.4 degrees (tt, 1.4 V) | schematic | met |
-| startup | at most 500 ns | 349 ns (ss_cold) | schematic | met |
+| typ_ends | every conversion ends, tt | 24 of 24 | extracted | met |
+| typ_code | within 1 LSB, tt | 1 LSB | extracted | met |
+| code | within 1 LSB, every corner | 1 LSB | extracted | met |
+| code_mid (project) | codes 120 to 126 within 1 LSB | 0 LSB | extracted | met |
+| code_top_low_supply (project) | within 1 LSB, ff_hot at 1.62 V | 0 LSB | extracted | met |
+| window_width | 1.76 to 9.96 mV, 30 samples | -2.31 to 10.31 mV (31 of 630 outside) | extracted | not met |
+| window_rails (project) | 0.5 to 11.72 mV at 0, 0.05, 1.45, 1.5 V | 5.10 to 6.37 mV | extracted | met |
+| window_clocked (project) | within 0.5 mV of the static window | 6.21 mV (ss_cold, code 63) | extracted | not met |
+| wakeup_time | at most 1000 ns | 904.3 ns | extracted | met |
+| wakeup_code | within 1 LSB | 1 LSB | extracted | met |
+| wakeup_mid (project) | within 1 LSB | 1 LSB | extracted | met |
+| wakeup_phase, wakeup_phase_time (project) | 1 LSB and 1000 ns, phase_ns 2 to 98 | 1 LSB, 927.3 ns | extracted | met |
+| powerdown_current | at most 200 nA, ff_hot | 10.5 nA | extracted | met |
+| powerdown_low_supply (project) | at most 200 nA, ff_hot at 1.62 V | 9.9 nA | extracted | met |
+| active_power | at most 0.65 mW, tt | 0.397 mW | extracted | met |
+| mirror_stability | at least 45 degrees | 84.7 degrees (ff_hot, 1.4 V) | extracted | met |
+| startup | at most 500 ns | 430.2 ns (ss_cold) | extracted | met |
 | model_agreement | within 1 LSB | model not built | model | not built |
 | dnl, inl (stretch) | 0.5 and 1 LSB | model not built | model | not built |
 | logic_bench | 0 failures | 0 (mean 7.035 decisions) | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | met |
 | flow rows | routed, slack, 5 % derate | flow script not built | - | not built |
-| dac_error (project) | within 0.4 LSB | -0.10 LSB | schematic | met |
-| hold_pedestal (project) | within 0.15 LSB | 0.12 LSB | schematic | met |
-| hold_acquire (project) | within 0.25 LSB | 0.04 LSB | schematic | met |
-| divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | schematic | met |
-| divider_wake (project) | at most 20 ns | 9.5 ns | schematic | met |
+| dac_error (project) | within 0.4 LSB | -0.24 LSB (ff_hot) | extracted | met |
+| hold_pedestal (project) | within 0.15 LSB | 0.207 LSB (ss_cold) | extracted | not met |
+| hold_pedestal_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.168 LSB | extracted | not met |
+| hold_fullscale (project) | within 0.15 LSB | 0.189 LSB (tt) | extracted | not met |
+| hold_fullscale_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.066 LSB | extracted | met |
+| hold_acquire (project) | within 0.25 LSB | 0.002 LSB | extracted | met |
+| divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | extracted | met |
+| divider_wake, divider_wake_low_supply (project) | at most 20 ns | 5.0 ns, 3.6 ns | extracted | met |
+
+The drawn core alone (`signoff/window_core.toml`) passes DRC and LVS (142
+devices, 16 ports), measures 50729 um2, and gives a systematic width of 5.71
+to 6.01 mV at 0.75 V (extracted, SIGNOFF PASS). The crossings of the supply,
+temperature and passive ranges are in the crossings notes.
 
 A conversion is the costliest run. The deck that `signoff sim
 signoff/ennbisect.toml convert --corner tt --at vin=0.75` writes took 17.2 s
