@@ -493,7 +493,8 @@ netlist the strip is found by its two nets.
 With the drawn core in the converter configuration (CI run of commit 282339c,
 30 samples) the width spans 0.16 to 8.16 mV at tt, -2.31 to 10.31 mV at
 ss_cold and 1.41 to 8.32 mV at ff_hot. Its sigma is 1.9 to 2.7 mV at 0.1 and
-0.3 V and 1.2 to 1.9 mV from 0.5 to 1.4 V, a little below the schematic's. The
+0.3 V, 1.5 to 2.4 mV at 0.5 V and 1.2 to 1.9 mV from 0.7 to 1.4 V, a little
+below the schematic's. The
 clocked window after the step to code 63 moves 4.28, 6.21 and 2.92 mV (tt,
 ss_cold, ff_hot) from the static one, against 2.4 to 2.8 mV on the schematic.
 
