@@ -236,6 +236,6 @@ Repairs after the review of the first cut
      - A conversion takes 17.2 s of ngspice at tt with the co-simulator
        keeping up to 1.7 cores busy, not 8 s of one core. With the cores
        divided by 1.7 in parallel the CI took 34:51 and 163 core-minutes,
-       with the machine 42 % idle, so the sign-off now runs one job a
-       core.
+       with the machine 42 % idle. With one job a core but one it takes
+       27:42 and 182 core-minutes, about 2 over the plan's 180.
      - The README, ``.ci/run``, and the CI time in the closing note.

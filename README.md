@@ -32,8 +32,9 @@ schematics, with the control RTL running in ngspice through d_cosim. The
 real-number model is not built. Rows that are not met are listed in
 `signoff/pending` with their best figure.
 
-All figures are from the CI run of commit 282339c on 2026-12-25 (`.ci/run` on
-a clean clone, signoff 1.6c, 24:51 wall on this 8-core machine), worst case
+All figures are from the CI runs of commits 282339c and f7ecbf9 on
+2026-12-25 (`.ci/run` on a clean clone, signoff 1.6c, the same figures in
+both), worst case
 over the corners tt, ss_cold and ff_hot unless a corner is named. "Extracted"
 means the extracted comparator core with schematic neighbours.
 
@@ -80,11 +81,17 @@ signoff/ennbisect.toml convert --corner tt --at vin=0.75` writes took 17.2 s
 wall and 19.1 s of CPU (user and system) when run by `ngspice -b` alone on
 2026-12-25. The CPU time exceeds the wall time because the Icarus
 co-simulator runs beside ngspice, and it has been seen to keep up to 1.7 cores
-busy. With the cores divided by 1.7 in parallel (five on eight cores) the
-whole CI took 34:51 wall and 163 core-minutes (user and system) on
-2026-12-25, with the machine 42 % idle, because most runs (the window's
-mismatch samples and the clocked window) have no co-simulator. CI now runs
-one job a core.
+busy. Most runs (the window's mismatch samples and the clocked window) have
+no co-simulator. On 2026-12-25 the whole CI on a clean clone took, with the
+number of sign-off jobs in parallel:
+
+| Jobs on 8 cores | Wall | User and system |
+|---|---|---|
+| 5 (the cores divided by 1.7) | 34:51 | 163 core-minutes |
+| 8 | 24:51 | 184 core-minutes |
+| 7, as `.ci/run` now runs (commit f7ecbf9) | 27:42 | 182 core-minutes |
+
+The last is within 30 minutes but about 2 core-minutes over the plan's 180.
 
 ## Getting started
 
