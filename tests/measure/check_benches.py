@@ -242,7 +242,7 @@ def run_logged(command, cwd, environment, folder):
     return log, status
 
 
-def run_command(case, benches, folder, init_dir):
+def command_run(case, benches, folder, init_dir):
     header = folder / "header.spice"
     header.write_text(f".param vdd={VDD}\n.param vref={VREF}\n")
     netlist = folder / "netlist.spice"
@@ -251,8 +251,24 @@ def run_command(case, benches, folder, init_dir):
                        SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(init_dir))
     environment.update({f"SIGNOFF_{name.upper()}": str(value)
                         for name, value in (case.params or {}).items()})
-    log, status = run_logged([sys.executable, str(benches / f"{case.bench}.py")], ROOT,
-                             environment, folder)
+    return [sys.executable, str(benches / f"{case.bench}.py")], ROOT, environment
+
+
+def run_case(case, benches, scratch, init_dir):
+    folder = scratch / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    if (benches / f"{case.bench}.py").exists():
+        command, cwd, environment = command_run(case, benches, folder, init_dir)
+    else:
+        try:
+            deck = build_deck((benches / f"{case.bench}.sp").read_text(), case)
+        except (OSError, ValueError) as error:
+            return [f"deck not built ({error})"], ""
+        (folder / "deck.sp").write_text(deck)
+        command, cwd = ["ngspice", "-b", "deck.sp"], folder
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir))
+
+    log, status = run_logged(command, cwd, environment, folder)
     figures = parse_figures(log)
     problems = [text for text in (check(figures) for check in case.checks) if text]
     if case.refused:
@@ -260,26 +276,6 @@ def run_command(case, benches, folder, init_dir):
             problems.append(f"status {status}, expected a refusal")
     elif status != 0 or not figures:
         problems.append(f"status {status} with {len(figures)} figures")
-    return problems, ""
-
-
-def run_case(case, benches, scratch, init_dir):
-    folder = scratch / case.name
-    folder.mkdir(parents=True, exist_ok=True)
-    if (benches / f"{case.bench}.py").exists():
-        return run_command(case, benches, folder, init_dir)
-    try:
-        deck = build_deck((benches / f"{case.bench}.sp").read_text(), case)
-    except (OSError, ValueError) as error:
-        return [f"deck not built ({error})"], ""
-    (folder / "deck.sp").write_text(deck)
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir))
-    log, status = run_logged(["ngspice", "-b", "deck.sp"], folder, environment, folder)
-    figures = parse_figures(log)
-    problems = [text for text in (check(figures) for check in case.checks) if text]
-    if status != 0 or not figures:
-        problems.append(f"ngspice status {status} with {len(figures)} figures")
     return problems, ""
 
 
