@@ -63,8 +63,8 @@ Vgs from the reference, near 0.2 V for the p pairs and near 0.4 V below AVDD
 for the n pairs. The follower bias XB also flows through XM and reaches every
 copy as a floor. The fast inputs (n1, p1) take 3 uA so that G follows a DAC
 step. The slow inputs (n2, p2) take 1 uA, because their bias error reaches
-both latches with opposite signs and counts in the width. VLOOP in each input
-is a wire, and the stability bench breaks the loop there.
+both latches with opposite signs and counts in the width. Each loop closes
+through RLOOP, a short metal-1 strip that the stability bench opens in AC.
 
 Branch currents
 ---------------
@@ -230,9 +230,14 @@ Mirror loops
 ------------
 
 Each of the eight regulated inputs is a loop. The stability bench breaks each
-loop at its VLOOP, with the latches shorted at their trip point, and prints
-the phase margin and the DC loop gain of every loop at 0.1, 0.75 and 1.4 V
-(``signoff sim signoff/ennbisect.toml stability --corner C``):
+loop in turn, with the latches shorted at their trip point, and prints the
+phase margin and the DC loop gain of every loop at 0.1, 0.75 and 1.4 V
+(``signoff sim signoff/ennbisect.toml stability --corner C``). The table is
+from the schematic core, when each loop was broken by an ideal 0 V source
+(VLOOP). The bench now opens the RLOOP strip in a second AC run, which gave the
+same figures within 0.001 dB and 0.001 degrees on the schematic. With the drawn
+core the CI run of commit f7ecbf9 gives 86.3 to 107.0 degrees at tt, 88.1 to
+114.6 at ss_cold and 84.7 to 106.7 at ff_hot (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +258,8 @@ the phase margin and the DC loop gain of every loop at 0.1, 0.75 and 1.4 V
 The loops are close to single-pole, with unity gain between 2.5 and 39 MHz.
 At 0.1 V the n1 inputs idle on their follower bias, and their loop gain shows
 a peak near 150 kHz with a whole turn of phase. There the impedance behind G
-is not small against the XM gate, so the voltage injected at VLOOP gives an
-approximate loop gain, and the bench takes the phase at unity modulo 360
+is not small against the XM gate, so the loop gain from the broken loop is
+approximate, and the bench takes the phase at unity modulo 360
 degrees.
 
 Window under mismatch
