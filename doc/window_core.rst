@@ -104,8 +104,10 @@ latch diode          7.0          4.8         596
 
 The core draws 198 uA from AVDD at tt with both inputs at 0.75 V (operating
 point with the core on its own supply), against a budget of 260 uA. The power
-bench gives 0.362 mW of AVDD and VREF power for back-to-back conversions at
-tt, against 0.65 mW.
+bench gave 0.362 mW of AVDD and VREF power for back-to-back conversions at
+tt with the 400 fF DAC unit (schematic), and the CI run of commit f7ecbf9
+gives 0.397 mW with the 813 fF unit and the drawn core (extracted), against
+0.65 mW.
 
 Headroom
 --------
