@@ -183,7 +183,13 @@ def build_deck(corner, vcm, core_path, sources, vdd=None):
     bench = BENCH.read_text().splitlines()
     head, supply = header(corner, vdd)
     control = bench.index(".control")
-    deck = [bench[0]] + head + bench[1:control]
+    # The bench reads its thresholds on a transient triangle; this deck sweeps
+    # VSW in DC instead, so the source is given a plain DC value.
+    body = ["VSW vhold hcm 0" if line.split()[:1] == ["VSW"] else line
+            for line in bench[1:control]]
+    if body.count("VSW vhold hcm 0") != 1:
+        raise ValueError("the window bench has no single VSW source")
+    deck = [bench[0]] + head + body
     deck.append(f".param vcm={vcm}")
     deck += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in OTHER_CELLS]
     deck.append(f".include {core_path}")

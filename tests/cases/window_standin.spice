@@ -1,5 +1,6 @@
 .param window_left=-2m ; L trip, VHOLD - VDAC
 .param window_right=4m ; R trip, VHOLD - VDAC
+.param window_lag=0 ; time constant between the input and the latches
 
 * NEIGHBOUR BLOCKS
 * The window benches drive the core from the bias and the divider and load
@@ -26,8 +27,12 @@ R1 OUT AVSS 1meg
 * straight between coarse sweep points.
 .subckt ideal_latches VDAC VHOLD LP LM RP RM AVDD AVSS
 BMID MID AVSS V = v(AVDD, AVSS)/2
-BL LM LP I = 10u*tanh((v(VHOLD, AVSS) - v(VDAC, AVSS) - {window_left})/30m)
-BR RM RP I = 10u*tanh((v(VHOLD, AVSS) - v(VDAC, AVSS) - {window_right})/30m)
+* The latches see the input through a first-order lag of window_lag seconds.
+BDIF DIF AVSS V = v(VHOLD, AVSS) - v(VDAC, AVSS)
+RDIF DIF LAG 1k
+CDIF LAG AVSS {max(window_lag, 1e-18)/1k}
+BL LM LP I = 10u*tanh((v(LAG, AVSS) - {window_left})/30m)
+BR RM RP I = 10u*tanh((v(LAG, AVSS) - {window_right})/30m)
 RLP LP MID 10k
 RLM LM MID 10k
 RRP RP MID 10k

@@ -183,6 +183,10 @@ CASES = [
     Case("window_swapped", "window", WINDOW, "window_standin",
          params={"window_left": 4e-3, "window_right": -2e-3},
          checks=[near("width_mv", -6, 0.1, count=None), near("midpoint_mv", 1, 0.1, count=None)]),
+    # A 100 ns lag moves each crossing of the bench's ramp by 6 mV, one way
+    # on the rising ramp and the other way on the falling one.
+    Case("window_lagging", "window", WINDOW, "window_standin", params={"window_lag": 100e-9},
+         checks=[near("width_mv", 6, 0.1, count=None), near("midpoint_mv", 1, 0.1, count=None)]),
     Case("window_no_right", "window", WINDOW, "window_standin", params={"window_right": 0.2},
          checks=[near("width_mv", -998, 1, count=None)]),
 
