@@ -199,5 +199,148 @@ named, on the extracted comparator core.
      - none
      - 500.0 ns. Listed as pending.
 
-The crossings were not run again as a whole after the comparator core was
-drawn and the DAC unit grew.
+Second run
+----------
+
+We ran the target again on the tree of the commit "Window bench: thresholds
+from a two-way transient triangle, a fifth of the DC sweep's cost", with the
+extracted comparator core, the schematic neighbours and the 810 fF DAC unit,
+on 2026-12-25 (925 s wall, 5310 s of CPU with ``make -j 6 crossings
+JOBS=1``). It judged 228 row lines and met 195. Every conversion gave the exact
+code. A star marks a miss, and each cell gives the worst of the row and its
+low-supply twin where that has its own figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dac_error (LSB)
+     - hold_pedestal (LSB)
+     - hold_fullscale (LSB)
+     - divider_wake (ns)
+     - startup (ns)
+     - powerdown (nA)
+     - stability (deg)
+     - window_rails (mV)
+   * - ff_hot_low
+     - -0.264
+     - 0.168 *
+     - 0.066
+     - 3.6
+     - 393
+     - 9.9
+     - 55.3
+     - 6.51
+   * - ss_hot_low
+     - -0.025
+     - 0.183 *
+     - 0.097
+     - 5.1
+     - 500
+     - 4.9
+     - 60.0
+     - 5.42
+   * - ff_cold_high
+     - -0.230
+     - 0.260 *
+     - 0.261 *
+     - 3.3
+     - 306
+     - 3.8
+     - 89.3
+     - 5.71
+   * - ss_cold_high
+     - -0.005
+     - 0.207 *
+     - 0.171 *
+     - 4.7
+     - 394
+     - 0.9
+     - 87.8
+     - 5.25
+   * - ss_cold_low_rc
+     - -0.278
+     - 0.259 *
+     - 0.217 *
+     - 3.8
+     - 279
+     - 1.0
+     - 89.6
+     - 5.44
+   * - ss_hot_low_rc
+     - -0.279
+     - 0.229 *
+     - 0.114
+     - 3.7
+     - 336
+     - 5.1
+     - 55.9
+     - 5.70
+   * - ff_cold_high_rc
+     - -0.013
+     - 0.224 *
+     - 0.224 *
+     - 5.1
+     - 449
+     - 1.7
+     - 87.3
+     - 5.38
+   * - ff_hot_high_rc
+     - -0.014
+     - 0.132
+     - 0.059
+     - 8.4
+     - 513 *
+     - 9.7
+     - 64.7
+     - 5.78
+   * - sf_cold
+     - -0.141
+     - 0.240 *
+     - 0.181 *
+     - 4.4
+     - 428
+     - 0.3
+     - 90.0
+     - 5.27
+   * - sf_hot
+     - -0.134
+     - 0.211 *
+     - 0.094
+     - 4.6
+     - 447
+     - 3.2
+     - 62.6
+     - 5.55
+   * - fs_cold
+     - -0.123
+     - 0.237 *
+     - 0.237 *
+     - 4.2
+     - 372
+     - 1.7
+     - 85.5
+     - 5.28
+   * - fs_hot
+     - -0.142
+     - 0.143
+     - -0.125
+     - 4.3
+     - 434
+     - 14.0
+     - 53.7
+     - 8.13
+
+The low-supply rows run at 1.62 V, so they differ from their twins only at
+the two crossings at 1.98 V. At ff_cold_high and ss_cold_high
+hold_pedestal_low_supply gave 0.274 and 0.207 LSB, hold_fullscale_low_supply
+0.273 and 0.176 LSB, and the divider and power-down rows were met.
+
+- The pedestal misses at ten of the twelve crossings (0.17 to 0.27 LSB), and
+  the held full scale at six. It is the extracted core's coupling onto VHOLD,
+  the same miss that keeps hold_pedestal open at the sign-off corners.
+- The held 1.5 V still droops 0.25 LSB in 800 ns at fs_hot (droop_lsb), but the
+  row's held error is -0.125 LSB, because the pedestal of the drawn core now
+  offsets part of it. The row is met there.
+- startup took 513 ns at ff_hot_high_rc, against 500.0 ns in the first run.
+  ss_hot_low came within 0.3 ns of the limit (499.7 ns).
