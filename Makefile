@@ -4,6 +4,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 BUILD    := build
 RTL      := rtl/ennbisect_control.sv
+MODEL    := model/ennbisect_analog.sv
 IVERILOG := iverilog -g2012 -Wall
 VVP      := vvp -N
 NGSPICE  := ngspice -b
@@ -23,7 +24,7 @@ convert: cosim
 	signoff sim signoff/ennbisect.toml convert --corner tt --at vin=$(VIN) | grep -E '^convert'
 
 # TESTS
-test: test-logic test-cosim test-gates test-measure
+test: test-logic test-cosim test-gates test-measure test-flow test-model
 
 # D_COSIM
 cosim: $(BUILD)/cosim/ennbisect_control.vvp
@@ -40,11 +41,16 @@ test-cosim: cosim
 	@grep -E '^(code|decisions) = ' $(BUILD)/cosim/cosim_smoke.log
 
 # LOGIC TESTS
-$(BUILD)/logic/control_tb.vvp: $(RTL) tests/logic/ennbisect_control_tb.sv
+# The control bench runs the control around the analog model. Both lists
+# follow the design's sources, in the RTL and in the gate-level runs.
+CONTROL_TB := $(MODEL) tests/logic/ennbisect_control_tb.sv
+RESET_TB   := tests/logic/ennbisect_control_reset_tb.sv
+
+$(BUILD)/logic/control_tb.vvp: $(RTL) $(CONTROL_TB)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
-$(BUILD)/logic/reset_tb.vvp: $(RTL) tests/logic/ennbisect_control_reset_tb.sv
+$(BUILD)/logic/reset_tb.vvp: $(RTL) $(RESET_TB)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
@@ -84,9 +90,9 @@ GATE_FLAGS   := -DFUNCTIONAL -DUNIT_DELAY=\#1
 test-gates: $(BUILD)/synth/ennbisect_control.v
 	@mkdir -p $(BUILD)/gates
 	iverilog -g2012 $(GATE_FLAGS) -Pennbisect_control_tb.SETTLE=20 \
-	    -o $(BUILD)/gates/control_tb.vvp $(GATE_SOURCES) $< tests/logic/ennbisect_control_tb.sv
+	    -o $(BUILD)/gates/control_tb.vvp $(GATE_SOURCES) $< $(CONTROL_TB)
 	iverilog -g2012 $(GATE_FLAGS) -Pennbisect_control_reset_tb.SETTLE=20 \
-	    -o $(BUILD)/gates/reset_tb.vvp $(GATE_SOURCES) $< tests/logic/ennbisect_control_reset_tb.sv
+	    -o $(BUILD)/gates/reset_tb.vvp $(GATE_SOURCES) $< $(RESET_TB)
 	$(VVP) $(BUILD)/gates/control_tb.vvp
 	$(VVP) $(BUILD)/gates/reset_tb.vvp
 
@@ -98,6 +104,37 @@ clean:
 .PHONY: test-measure
 test-measure: cosim
 	python3 tests/measure/check_benches.py
+
+# MODEL
+# The real-number model of the analog level with the control RTL, one
+# conversion a run (+vin=V) or a ramp (+ramp=N), from a parameter file
+# (+params=FILE). The linearity bench builds its own copy from the same sources.
+.PHONY: model test-model
+model: $(BUILD)/model/ennbisect_model.vvp
+
+$(BUILD)/model/ennbisect_model.vvp: $(MODEL) model/ennbisect_model.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/model/analog_tb.vvp: $(MODEL) tests/logic/ennbisect_analog_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+test-model: model $(BUILD)/model/analog_tb.vvp
+	$(VVP) $(BUILD)/model/analog_tb.vvp
+	python3 model/check_model.py
+	python3 benches/linearity.py --self-test
+
+# ROUTED BLOCK
+# The control RTL through the stock OpenROAD flow for sky130hd, timed at the
+# slow and fast corners and simulated as routed. Its parsers have their own
+# tests on written report excerpts.
+.PHONY: flow test-flow
+flow:
+	python3 flow/run_flow.py
+
+test-flow:
+	python3 tests/measure/check_flow.py
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of crossings/crossings.toml,

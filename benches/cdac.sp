@@ -85,5 +85,31 @@ let t_settle = 1
 meas tran t_settle when settle_error=$&band cross=last from=301n to=395n
 let settle = (t_settle - 300.5e-9)*1e9
 echo "settle_ns = $&settle"
+
+* CODE 0 AND SINGLE BITS
+* A second transient, so every figure above keeps its times. Code 0 is held
+* from the reset's release and then each bit alone, 100 ns each, and VDAC is
+* read 95 ns into each code as above.
+let vdd_v = @vdd[dc]
+alter @vb0[pwl] = [ 0 0 200n 0 201n $&vdd_v 300n $&vdd_v 301n 0 ]
+alter @vb1[pwl] = [ 0 0 300n 0 301n $&vdd_v 400n $&vdd_v 401n 0 ]
+alter @vb2[pwl] = [ 0 0 400n 0 401n $&vdd_v 500n $&vdd_v 501n 0 ]
+alter @vb3[pwl] = [ 0 0 500n 0 501n $&vdd_v 600n $&vdd_v 601n 0 ]
+alter @vb4[pwl] = [ 0 0 600n 0 601n $&vdd_v 700n $&vdd_v 701n 0 ]
+alter @vb5[pwl] = [ 0 0 700n 0 701n $&vdd_v 800n $&vdd_v 801n 0 ]
+alter @vb6[pwl] = [ 0 0 800n 0 801n $&vdd_v 900n $&vdd_v 901n 0 ]
+alter @vb7[pwl] = [ 0 0 900n 0 901n $&vdd_v ]
+tran 2n 1000n
+let vd = 1e3
+meas tran vd find v(vdac) at=195n
+echo "vdac_zero = $&vd"
+let k = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let t_meas = 295e-9 + k*100e-9
+  let vd = 1e3
+  meas tran vd find v(vdac) at=$&t_meas
+  echo "vdac_bit$bit = $&vd"
+  let k = k + 1
+end
 .endc
 .end

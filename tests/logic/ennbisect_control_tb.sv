@@ -5,11 +5,13 @@ module ennbisect_control_tb;
     localparam int PERIOD = 100;
     parameter int SETTLE = 1;   // check delay after a clock edge, ns
 
-    // Levels are in thousandths of an LSB, so every threshold is exact.
-    localparam int IDEAL     = 0;
-    localparam int ALL_LOW   = 1;   // HL low, HR high
-    localparam int ALL_HIGH  = 2;   // HL and HR high
-    localparam int ALTERNATE = 3;   // both high, then both low, and so on
+    // Levels are in thousandths of an LSB. The model takes them in volts,
+    // and every threshold of the ideal window is still exact there.
+    localparam real LSB = 1.5 / 256;
+    localparam int IDEAL    = 0;
+    localparam int ALL_LOW  = 1;    // HL low, HR high
+    localparam int ALL_HIGH = 2;    // HL and HR high
+    localparam int SWAPPED  = 3;    // L and R thresholds swapped, never a hit
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -18,6 +20,8 @@ module ennbisect_control_tb;
     logic       HL, HR;
     logic       SAMPLE, DAC_RST, EOC, BUSY;
     logic [7:0] B, D;
+    logic [3:0] window_hl, window_hr;
+    real        VIN = 0.0;
 
     int level = 0;
     int mode = IDEAL;
@@ -33,18 +37,41 @@ module ennbisect_control_tb;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
-    // WINDOW
-    function automatic logic [1:0] window(input int window_mode, input int vin,
-                                          input int mid, input int step);
+    // WINDOWS
+    // One analog model a parameter file, and the mode picks the one whose
+    // decisions reach the control.
+    ennbisect_analog #(.PARAMS("tests/cases/model_ideal.params")) ideal (
+        .VIN(VIN), .CLK(CLK), .SAMPLE(SAMPLE), .DAC_RST(DAC_RST), .B(B), .PD(PD),
+        .HL(window_hl[IDEAL]), .HR(window_hr[IDEAL])
+    );
+
+    ennbisect_analog #(.PARAMS("tests/cases/model_window_low.params")) all_low (
+        .VIN(VIN), .CLK(CLK), .SAMPLE(SAMPLE), .DAC_RST(DAC_RST), .B(B), .PD(PD),
+        .HL(window_hl[ALL_LOW]), .HR(window_hr[ALL_LOW])
+    );
+
+    ennbisect_analog #(.PARAMS("tests/cases/model_window_high.params")) all_high (
+        .VIN(VIN), .CLK(CLK), .SAMPLE(SAMPLE), .DAC_RST(DAC_RST), .B(B), .PD(PD),
+        .HL(window_hl[ALL_HIGH]), .HR(window_hr[ALL_HIGH])
+    );
+
+    ennbisect_analog #(.PARAMS("tests/cases/model_thresholds_swapped.params")) swapped (
+        .VIN(VIN), .CLK(CLK), .SAMPLE(SAMPLE), .DAC_RST(DAC_RST), .B(B), .PD(PD),
+        .HL(window_hl[SWAPPED]), .HR(window_hr[SWAPPED])
+    );
+
+    always @(level) VIN = level * LSB / 1000.0;
+    always_comb {HL, HR} = {window_hl[mode], window_hr[mode]};
+
+    // The window that each model's parameters describe, in thousandths of an LSB.
+    function automatic logic [1:0] window(input int window_mode, input int vin, input int mid);
         case (window_mode)
             IDEAL:    return {vin > mid * 1000 - 500, vin > mid * 1000 + 500};
             ALL_LOW:  return 2'b01;
             ALL_HIGH: return 2'b11;
-            default:  return (step % 2 == 0) ? 2'b11 : 2'b00;
+            default:  return {vin > mid * 1000 + 500, vin > mid * 1000 - 500};
         endcase
     endfunction
-
-    always_comb {HL, HR} = window(mode, level, int'(B), index);
 
     // REFERENCE
     task automatic reference(input int window_mode, input int vin,
@@ -58,7 +85,7 @@ module ennbisect_control_tb;
         for (int step = 0; step < 8 && code < 0; step++) begin
             mid = (low + high) / 2;
             reference_mid[step] = mid;
-            answer = window(window_mode, vin, mid, step);
+            answer = window(window_mode, vin, mid);
             decisions = step + 1;
             if (answer == 2'b10)
                 code = mid;
@@ -103,9 +130,10 @@ module ennbisect_control_tb;
     endtask
 
     // Raises START for one edge at the given level and returns after E0.
-    task automatic begin_conversion(input int vin);
+    task automatic begin_conversion(input int vin, input int window_mode);
         @(negedge CLK);
         level = vin;
+        mode = window_mode;
         START = 1'b1;
         @(posedge CLK);
         #SETTLE START = 1'b0;
@@ -252,8 +280,16 @@ module ennbisect_control_tb;
         check(code == 255 && decisions == 8, $sformatf("all high gave %0d in %0d", code, decisions));
         convert(0, ALL_LOW, 1'b0, 1'b0, code, decisions);
         check(code == 0 && decisions == 8, $sformatf("all low gave %0d in %0d", code, decisions));
-        convert(0, ALTERNATE, 1'b0, 1'b0, code, decisions);
-        check(code == 170 && decisions == 8, $sformatf("alternate gave %0d in %0d", code, decisions));
+        convert(170000, SWAPPED, 1'b0, 1'b0, code, decisions);
+        check(code == 170 && decisions == 8, $sformatf("alternating gave %0d in %0d", code, decisions));
+
+        // timeout at every code centre and between codes
+        for (int k = 0; k < 256; k++) begin
+            convert(k * 1000, SWAPPED, 1'b0, 1'b0, code, decisions);
+            check(decisions == 8, $sformatf("swapped window at %0d took %0d decisions", k, decisions));
+            convert(k * 1000 + 300, SWAPPED, 1'b0, 1'b0, code, decisions);
+            check(decisions == 8, $sformatf("swapped window at %0d.3 took %0d decisions", k, decisions));
+        end
 
         // back-to-back conversions with START held high
         for (int n = 0; n < 3; n++) begin
@@ -279,7 +315,7 @@ module ennbisect_control_tb;
 
         // PD abort keeps D
         convert(100000, IDEAL, 1'b0, 1'b0, code, decisions);
-        begin_conversion(200000);
+        begin_conversion(200000, IDEAL);
         repeat (3) @(posedge CLK);
         @(negedge CLK) PD = 1'b1;
         @(posedge CLK);
@@ -302,10 +338,39 @@ module ennbisect_control_tb;
         @(posedge CLK);
         pulse_reset("in idle");
         convert(37000, IDEAL, 1'b0, 1'b0, code, decisions);
-        begin_conversion(150000);
+        begin_conversion(150000, IDEAL);
         repeat (2) @(posedge CLK);
         pulse_reset("in a conversion");
         convert(150000, IDEAL, 1'b0, 1'b0, code, decisions);
+
+        // RST_N at every state, from E0 to the end edge
+        for (int n = 0; n <= 8; n++) begin
+            convert(60000 + n * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+            begin_conversion(200000 + n * 1000, SWAPPED);
+            repeat (n) begin
+                @(posedge CLK);
+                #SETTLE;
+            end
+            check(BUSY === (n < 8) && EOC === (n == 8),
+                  $sformatf("state %0d edges after E0 (BUSY %b EOC %b)", n, BUSY, EOC));
+            pulse_reset($sformatf("%0d edges after E0", n));
+            convert(30000 + n * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+        end
+
+        // PD at every state keeps D and leaves EOC low
+        for (int n = 0; n < 8; n++) begin
+            convert(10000 + n * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+            begin_conversion(200000 + n * 1000, SWAPPED);
+            repeat (n) @(posedge CLK);
+            @(negedge CLK) PD = 1'b1;
+            @(posedge CLK);
+            #SETTLE;
+            check_idle($sformatf("after PD %0d edges after E0", n));
+            check(EOC === 1'b0 && D === 8'(10 + n),
+                  $sformatf("PD %0d edges after E0 left EOC %b D %0d", n, EOC, D));
+            @(negedge CLK) PD = 1'b0;
+            convert(220000 + n * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+        end
 
         // wake-up at both halves of the clock
         @(negedge CLK) PD = 1'b1;

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CASES_DIR = ROOT / "tests" / "cases"
 ANALOG_INCLUDE = ".include cells/ennbisect_analog.spice"
+MODEL_RUNNER = ROOT / "build" / "model" / "ennbisect_model.vvp"
 TIMEOUT_S = 60
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -75,9 +76,33 @@ def conversion_refused(figures):
     return None
 
 
+# MODEL PARAMETER FILE
+def read_params(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            rows.setdefault(words[0], []).append(tuple(float(word) for word in words[1:]))
+    return rows
+
+
+def param_rows(keyword, expected, tolerance):
+    # every row of the keyword, in order, each value within tolerance
+    def check(rows):
+        found = rows.get(keyword, [])
+        if len(found) != len(expected) or any(len(row) != len(want) for row, want in zip(found, expected)):
+            return f"got {keyword} rows {found} expected {len(expected)} rows like {expected[0]}"
+        for row, want in zip(found, expected):
+            if any(abs(value - target) > tolerance for value, target in zip(row, want)):
+                return f"got {keyword} {row} expected {want} +- {tolerance:g}"
+        return None
+    return check
+
+
 # KNOWN ANSWERS
 VDD = 1.8
 VREF = 1.5
+LSB = VREF / 256
 
 
 def wakeup_ns(phase_ns):
@@ -130,31 +155,66 @@ def loop_checks():
     return checks
 
 
+# The parameters that the block runs must find in tests/cases/blocks_standin.spice
+# and window_standin.spice, rows in the order the model reads them.
+def block_params(bit3_gain=1, pedestal=0.5e-3):
+    weights = [(bit, 2 ** bit * LSB * (bit3_gain if bit == 3 else 1)) for bit in range(8)]
+    return [
+        param_rows("vref", [(VREF,)], 1e-9),
+        param_rows("dac_offset", [(0.3e-3,)], 20e-6),
+        param_rows("dac_weight", weights, 20e-6),
+        param_rows("pedestal", [(0.0, pedestal), (1.5, pedestal)], 20e-6),
+        param_rows("threshold", [(vcm, -2e-3, 4e-3) for vcm in (0.0, 0.1, 0.75, 1.4, 1.5)], 0.1e-3),
+        param_rows("wake_ns", [(100.5,)], 3),
+    ]
+
+
 POWER_MW = (VDD ** 2 / 3.6e3 + VREF ** 2 / (15e3 + 10)) * 1e3
 POWERDOWN_NA = (VDD / 18e6 + VREF / (30e6 + 10)) * 1e9
 
 # CASES
 # A window_core bench names the stand-in subcircuit that replaces its core.
 # The others replace the converter level with the stand-in file. A command
-# bench (benches/NAME.py) gets the window stand-ins and the case's file as its
-# netlist, and a case with refused set must make it exit non-zero.
-Case = namedtuple("Case", "name bench standin subckt params checks refused",
-                  defaults=(None, None, (), False))
+# bench (benches/NAME.py) gets the case's files and then the window stand-ins
+# as its netlist, and a case with refused set must make it exit non-zero.
+# Parameter checks read the model parameter file that the convert bench
+# writes from its block runs.
+Case = namedtuple("Case", "name bench standin subckt params checks refused param_checks",
+                  defaults=(None, None, (), False, ()))
 
 ADC = "adc_standin.spice"
 WINDOW = "window_standin.spice"
+BLOCKS = ("blocks_standin.spice", "bench_devices_standin.spice")
 
 CASES = [
-    Case("convert_077", "convert", ADC, params={"vin": 0.45},
-         checks=[near("code", 77, 0), near("code_error", 0, 0.01), near("ended", 1, 0)]),
-    Case("convert_255", "convert", ADC, params={"vin": 1.5},
-         checks=[near("code", 255, 0), near("code_error", 0, 0.01), near("ended", 1, 0)]),
-    Case("convert_000", "convert", ADC, params={"vin": 0},
-         checks=[near("code", 0, 0), near("code_error", 0, 0.01), near("ended", 1, 0)]),
-    Case("convert_shifted", "convert", ADC, params={"vin": 0.45, "adc_shift_lsb": 2},
-         checks=[near("code", 79, 0), near("code_error", 2, 0.01), near("ended", 1, 0)]),
-    Case("convert_silent", "convert", "adc_silent.spice", params={"vin": 0.45},
-         checks=[conversion_refused]),
+    # The stand-in's DAC offset and pedestal stay well inside its window, and
+    # the model sees the same blocks, so it must give the same code.
+    Case("convert_077", "convert", BLOCKS, params={"vin": 0.45},
+         checks=[near("code", 77, 0), near("code_error", 0, 0.01), near("ended", 1, 0),
+                 near("model_code", 77, 0), near("model_diff", 0, 0)],
+         param_checks=block_params()),
+    Case("convert_255", "convert", BLOCKS, params={"vin": 1.5},
+         checks=[near("code", 255, 0), near("code_error", 0, 0.01), near("ended", 1, 0),
+                 near("model_code", 255, 0), near("model_diff", 0, 0)]),
+    Case("convert_000", "convert", BLOCKS, params={"vin": 0},
+         checks=[near("code", 0, 0), near("code_error", 0, 0.01), near("ended", 1, 0),
+                 near("model_code", 0, 0), near("model_diff", 0, 0)]),
+    # a pedestal of 2 LSB raises the code by 2
+    Case("convert_shifted", "convert", BLOCKS, params={"vin": 0.45, "block_pedestal": 2 * LSB},
+         checks=[near("code", 79, 0), near("code_error", 2, 0.01), near("ended", 1, 0),
+                 printed("model_code", 1)],
+         param_checks=block_params(pedestal=2 * LSB)),
+    Case("convert_silent", "convert", BLOCKS, params={"vin": 0.45, "block_silent": 1},
+         checks=[conversion_refused, printed("model_code", 1)]),
+    # a DAC bit of twice its weight and a negative pedestal show in the file
+    Case("convert_bit3_double", "convert", BLOCKS,
+         params={"vin": 0.75, "block_bit3_gain": 2, "block_pedestal": -1e-3},
+         checks=[printed("ended", 1), printed("model_code", 1)],
+         param_checks=block_params(bit3_gain=2, pedestal=-1e-3)),
+    # Without the bench devices the hold and startup runs print nothing, and
+    # convert must fail after printing the transistor conversion.
+    Case("convert_no_bench_devices", "convert", BLOCKS[:1], params={"vin": 0.45},
+         checks=[near("code", 77, 0), printed("model_code", 0)], refused=True),
 
     Case("wakeup_phase2", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 2},
          checks=[near("time_ns", wakeup_ns(2), 3), near("code", 127, 0),
@@ -246,23 +306,33 @@ def run_logged(command, cwd, environment, folder):
     return log, status
 
 
-def command_run(case, benches, folder, init_dir):
+def command_run(case, benches, folder, init_dir, model):
+    # As in the sign-off, the header ends with the case's own parameters.
     header = folder / "header.spice"
-    header.write_text(f".param vdd={VDD}\n.param vref={VREF}\n")
+    params = [f".param vdd={VDD}", f".param vref={VREF}"]
+    params += [f".param {name}={value!r}" for name, value in (case.params or {}).items()]
+    header.write_text("\n".join([f"* stand-ins {case.name}", *params]) + "\n")
+    # The case's files come first, since ngspice keeps a subcircuit's first
+    # definition.
+    files = (case.standin,) if isinstance(case.standin, str) else case.standin
     netlist = folder / "netlist.spice"
-    netlist.write_text((CASES_DIR / WINDOW).read_text() + "\n" + (CASES_DIR / case.standin).read_text())
+    netlist.write_text("\n".join((CASES_DIR / name).read_text() for name in (*files, WINDOW)))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(init_dir))
     environment.update({f"SIGNOFF_{name.upper()}": str(value)
                         for name, value in (case.params or {}).items()})
-    return [sys.executable, str(benches / f"{case.bench}.py")], ROOT, environment
+    command = [sys.executable, str(benches / f"{case.bench}.py")]
+    if case.bench == "convert":
+        command += ["--model", str(model)]
+    return command, ROOT, environment
 
 
-def run_case(case, benches, scratch, init_dir):
+def run_case(case, benches, scratch, init_dir, model):
     folder = scratch / case.name
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model.params").unlink(missing_ok=True)
     if (benches / f"{case.bench}.py").exists():
-        command, cwd, environment = command_run(case, benches, folder, init_dir)
+        command, cwd, environment = command_run(case, benches, folder, init_dir, model)
     else:
         try:
             deck = build_deck((benches / f"{case.bench}.sp").read_text(), case)
@@ -280,7 +350,32 @@ def run_case(case, benches, scratch, init_dir):
             problems.append(f"status {status}, expected a refusal")
     elif status != 0 or not figures:
         problems.append(f"status {status} with {len(figures)} figures")
+    if case.param_checks:
+        path = folder / "model.params"
+        if not path.exists():
+            problems.append("no model.params written")
+        else:
+            try:
+                rows = read_params(path)
+            except ValueError as error:
+                problems.append(f"model.params unreadable ({error})")
+            else:
+                problems += [text for text in (check(rows) for check in case.param_checks) if text]
     return problems, ""
+
+
+# The convert bench runs the real-number model when it is built, and else an
+# ideal converter in its place (tests/cases/model_runner_stub.sv), which reads
+# only vref. Every convert case here holds for both.
+def model_runner(scratch):
+    if MODEL_RUNNER.exists():
+        return MODEL_RUNNER, ""
+    stub = scratch / "model_runner_stub.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(stub), str(CASES_DIR / "model_runner_stub.sv")],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise RuntimeError("the model runner stub did not build: " + done.stdout.decode(errors="replace"))
+    return stub, "(model runner stub)"
 
 
 def main():
@@ -300,6 +395,13 @@ def main():
     init_dir.mkdir(parents=True, exist_ok=True)
     (init_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
+    try:
+        model, model_note = model_runner(scratch)
+    except (OSError, RuntimeError) as error:
+        print(f"FAIL setup {error}")
+        print("failures = 1")
+        return 1
+
     known = {case.name for case in CASES}
     failures = 0
     for name in arguments.cases:
@@ -309,7 +411,9 @@ def main():
     for case in CASES:
         if arguments.cases and case.name not in arguments.cases:
             continue
-        problems, note = run_case(case, arguments.benches.resolve(), scratch, init_dir)
+        problems, note = run_case(case, arguments.benches.resolve(), scratch, init_dir, model)
+        if case.bench == "convert":
+            note = model_note
         if problems:
             failures += 1
             print(f"FAIL case {case.name} " + "; ".join(problems))

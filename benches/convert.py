@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+from model_params import BlockRunError  # noqa: E402
+
+ROOT = model_params.ROOT
+MODEL = ROOT / "build" / "model" / "ennbisect_model.vvp"
+MODEL_TIMEOUT_S = 60
+CONVERSION_FIGURES = ["eoc_time", "ended", "code", "code_error"]
+
+
+# TRANSISTOR CONVERSION
+# ngspice lowers the case of a path in sim_args, and Icarus then finds no
+# file and can hang, so the co-simulated control is linked into the run folder.
+def linked_cosim(lines, folder):
+    pattern = re.compile(r'(?i)^(\.model\b.*\bivlng\b.*sim_args\s*=\s*\[\s*")([^"]+)(".*)$')
+    result = []
+    for line in lines:
+        match = pattern.match(line)
+        if match:
+            target = Path(match[2])
+            if not target.exists():
+                raise BlockRunError(f"the co-simulation {target} is not built (make cosim)")
+            link = folder / target.name.lower()
+            link.unlink(missing_ok=True)
+            link.symlink_to(target)
+            line = f"{match[1]}./{link.name}{match[3]}"
+        result.append(line)
+    return result
+
+
+def conversion(header, netlist, folder, vin):
+    title, lines = model_params.bench_lines("convert.sp")
+    body = linked_cosim(lines, folder)
+    model_params.write_deck(folder / "convert.sp", title, body, header, netlist, [("vin", vin)])
+    try:
+        text = model_params.run_ngspice(folder, "convert")
+    except BlockRunError as error:
+        raise BlockRunError(f"transistor conversion: {error}") from None
+
+    return conversion_figures(text)
+
+
+# A conversion that never ends leaves eoc_time unmeasured, and the deck then
+# prints its failing defaults for the others.
+def conversion_figures(text):
+    found = model_params.figures(text)
+    failed = [name.lower() for name in model_params.failed_measures(text)]
+    if others := [name for name in failed if name != "eoc_time"]:
+        raise BlockRunError(f"transistor conversion: the measure {others[0]} found nothing")
+    printed = {}
+    for name in CONVERSION_FIGURES:
+        values = found.get(name, [])
+        if name == "eoc_time" and not values and "eoc_time" in failed:
+            continue
+        if len(values) != 1:
+            raise BlockRunError(f"transistor conversion printed {len(values)} values of {name}, expected one")
+        printed[name] = values[0]
+    return printed
+
+
+# MODEL
+def model_code(model, params, vin, folder):
+    if not Path(model).exists():
+        raise BlockRunError(f"the model runner {model} is not built (make model)")
+    command = ["vvp", "-N", str(model), f"+params={params}", f"+vin={vin}"]
+    log = folder / "model.log"
+    try:
+        done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=MODEL_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BlockRunError(f"the model stopped after {MODEL_TIMEOUT_S} s") from None
+    text = done.stdout.decode(errors="replace")
+    log.write_text(text)
+    codes = re.findall(r"(?m)^model_code = (\d+)\s*$", text)
+    if done.returncode != 0 or len(codes) != 1:
+        raise BlockRunError(f"the model exited with {done.returncode} and printed {len(codes)} codes; see {log}")
+    return int(codes[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="one conversion on transistors and on the model")
+    parser.add_argument("--model", type=Path, default=MODEL, help="the model runner (vvp)")
+    arguments = parser.parse_args()
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        vin = os.environ["SIGNOFF_VIN"]
+    except KeyError as error:
+        print(f"convert: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    if not re.fullmatch(model_params.NUMBER, vin):
+        print(f"convert: SIGNOFF_VIN is not a number: {vin}", file=sys.stderr)
+        return 1
+
+    try:
+        printed = conversion(header, netlist, folder, vin)
+        for name, value in printed.items():
+            print(f"{name} = {value:.10g}", flush=True)
+        params = model_params.write_params(header, netlist, folder)
+        code = model_code(arguments.model, params, vin, folder)
+    except BlockRunError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    print(f"model_code = {code}")
+    print(f"model_diff = {abs(printed['code'] - code):g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
