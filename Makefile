@@ -19,8 +19,8 @@ VIN ?= 0.75
 all: test-logic synth
 
 # MAIN JOB
-# One conversion at the typical corner on the schematic.
-convert: cosim
+# One conversion at the typical corner, transistors and model.
+convert: cosim model
 	signoff sim signoff/ennbisect.toml convert --corner tt --at vin=$(VIN) | grep -E '^convert'
 
 # TESTS

@@ -93,10 +93,12 @@ of ``signoff sim`` at the corner named.
      - CI time
      - 250 core-minutes of simulation.
      - serious
-     - The model's agreement is to be computed in the convert runs. One
-       conversion takes about 17 s of ngspice at tt, with the co-simulator
-       keeping about 1.7 cores busy (repair 6 below).
-     - The CI wall time, recorded in the closing note of each landing.
+     - The model's agreement is computed in the convert runs, which also
+       run the model's block runs (about 34 s of one core a run at tt). The
+       window bench reads its thresholds on a two-way transient triangle
+       (about 2 s a run, repair 6 below).
+     - The CI run time, recorded in the README and the closing note of each
+       landing: 19:49 wall and 128 core-minutes for commit b0dffdc.
    * - R1
      - The first decision gets half a clock
      - With the DAC enabled on the falling edge, code 125 could end at 127.
@@ -121,8 +123,9 @@ of ``signoff sim`` at the corner named.
      - serious
      - The window bench prints the midpoint of the two thresholds for every
        sample and common mode.
-     - Not covered yet: the linearity model that must use the midpoints is
-       not built (listed as pending).
+     - The linearity bench takes each sample's thresholds from its own
+       window runs and ramps the model on their midpoints; rows
+       dnl_mismatch and inl_mismatch (10 samples at tt, 0.69 LSB INL).
    * - DR11
      - The window's mismatch comes from the mirrors, the latches and the
        floors
@@ -236,6 +239,13 @@ Repairs after the review of the first cut
      - A conversion takes 17.2 s of ngspice at tt with the co-simulator
        keeping up to 1.7 cores busy, not 8 s of one core. With the cores
        divided by 1.7 in parallel the CI took 34:51 and 163 core-minutes,
-       with the machine 42 % idle. With one job a core but one it takes
-       27:42 and 182 core-minutes, about 2 over the plan's 180.
+       with the machine 42 % idle. With one job a core but one it took
+       27:42 and 182 core-minutes, about 2 over the plan's 180. A later
+       measurement found no co-simulator overhead (30.5 s of CPU for 30.9 s
+       of wall time, two conversions), and 60 % of the CPU in the window
+       bench, whose DC sweep needed gmin stepping at every point in the
+       sign-off's HSPICE compatibility mode. The bench now reads each
+       threshold on a two-way triangle (within 4 uV of the DC sweep), and
+       the CI took 19:49 and 128 core-minutes with the model's block runs
+       and the flow added.
      - The README, ``.ci/run``, and the CI time in the closing note.

@@ -353,3 +353,21 @@ wake-up boost the NBIAS probe current overshoots to 18 times its final value,
 and the bias core recovers with a time constant of about 150 ns. It is met at
 the three sign-off corners and the other eleven crossings, and listed as
 open. The second crossings run (extracted core) gave 513 ns.
+
+CI over its CPU budget
+----------------------
+
+The whole CI took 182 core-minutes against the plan's 180, and about 60 % of
+it was the window bench's 642 runs. Each DC sweep point failed Newton from the
+point before and fell back to gmin stepping, so a run took about 11 s. This
+happens only in the HSPICE compatibility mode (``ngbehavior=hsa``) that the
+sign-off sets: the same deck without it converged directly in about 2 s, and
+neither tighter tolerances, KLU, rshunt nor a larger iteration limit helped.
+We did not find the device behind it.
+
+The bench now reads each threshold on a slow triangle of VHOLD - VDAC (2 us
+up, 2 us down), with the latches still shorted, and takes the mean of the two
+crossing times, so the mirrors' lag cancels. Over the three corners at 0.1,
+0.75 and 1.4 V, nominal and three mismatch samples each, it agreed with the DC
+sweep within 4 uV in width and 6 uV in midpoint, at about 2 s a run. A test
+case with a 100 ns lag in the stand-in window checks the cancellation.

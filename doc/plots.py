@@ -127,16 +127,60 @@ def plot_wakeup(run_dir, scratch, out):
     figure.savefig(out, dpi=DPI)
 
 
+# MODEL LINEARITY
+# Ramps that the linearity bench ran on the model, read with the bench's own
+# parser, and their endpoint DNL and INL per code.
+def read_ramp(ramp_log):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import linearity
+
+    levels, codes = linearity.parse_ramp(ramp_log.read_text(), linearity.STEPS)
+    edges = linearity.transitions(levels, codes)
+    width = (edges[-1] - edges[0]) / (len(edges) - 1)
+    dnl = [(edges[k + 1] - edges[k]) / width - 1 for k in range(len(edges) - 1)]
+    inl = [(edges[k] - edges[0]) / width - k for k in range(len(edges))]
+    return levels, codes, dnl, inl
+
+
+def plot_linearity(linearity_dir, runs, transfer_out, linearity_out):
+    ramps = {run: read_ramp(linearity_dir / run / "ramp.log") for run in runs}
+
+    levels, codes, _, _ = ramps[runs[0]]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.step([v * 1e3 for v in levels], codes, where="post", linewidth=0.8)
+    axes.set_xlabel("VIN (mV)")
+    axes.set_ylabel("code")
+    axes.set_title(f"Transfer curve, model, {runs[0]}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(transfer_out, dpi=DPI)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.0), sharex=True)
+    for run, (_, _, dnl, inl) in ramps.items():
+        top.plot(range(1, len(dnl) + 1), dnl, linewidth=0.7, label=run)
+        bottom.plot(range(1, len(inl) + 1), inl, linewidth=0.7, label=run)
+    top.set_ylabel("DNL (LSB)")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    bottom.legend(fontsize=6, ncol=3)
+    top.set_title("Endpoint DNL and INL, model", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(linearity_out, dpi=DPI)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "ennbisect",
                         help="output folder of a sign-off run")
     parser.add_argument("--wakeup", default="ss_cold_phase_ns_98_vin_0.744141",
                         help="folder of the wake-up run to draw")
+    parser.add_argument("--linearity", nargs="+", default=["tt", "tt_sample_1", "tt_sample_2"],
+                        help="folders of the linearity runs to draw, the first also as a transfer curve")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--scratch", type=Path, default=ROOT / "build" / "plots")
     options = parser.parse_args()
 
+    plot_linearity(options.run / "spec" / "linearity", options.linearity,
+                   options.out / "transfer.png", options.out / "linearity.png")
     plot_window(options.run / "spec" / "values.csv", options.out / "window_width.png")
     plot_wakeup(options.run / "spec" / "wakeup" / options.wakeup, options.scratch / "wakeup",
                 options.out / "wakeup.png")

@@ -268,7 +268,9 @@ Window under mismatch
 ---------------------
 
 The static window bench shorts each latch and finds each threshold as the
-zero of the current through the short. Each cell below gives the nominal
+zero of the current through the short. The table was made with a DC sweep of
+VHOLD. The bench now finds the zeros on a slow two-way triangle, which agreed
+with the DC sweep within 4 uV of width (see the failure notes). Each cell below gives the nominal
 width, the range over 30 mismatch samples and their sigma, in mV
 (``signoff sim signoff/ennbisect.toml window --corner C``):
 

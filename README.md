@@ -25,18 +25,18 @@ and never more than eight.
 
 ## Results
 
-The comparator core (window_core) is drawn, and every figure below is from
-transistor-level runs of `signoff` (configuration `signoff/ennbisect.toml`)
-with window_core as its extracted netlist and the other analog blocks as
+The comparator core (window_core) is drawn, and every transistor figure below
+is from runs of `signoff` (configuration `signoff/ennbisect.toml`) with
+window_core as its extracted netlist and the other analog blocks as
 schematics, with the control RTL running in ngspice through d_cosim. The
-real-number model is not built. Rows that are not met are listed in
-`signoff/pending` with their best figure.
+real-number model takes its parameters from block runs at the same corner and
+sample. Rows that are not met are listed in `signoff/pending` with their best
+figure.
 
-All figures are from the CI runs of commits 282339c and f7ecbf9 on
-2026-12-25 (`.ci/run` on a clean clone, signoff 1.6c, the same figures in
-both), worst case
-over the corners tt, ss_cold and ff_hot unless a corner is named. "Extracted"
-means the extracted comparator core with schematic neighbours.
+All figures are from the CI run of commit b0dffdc on 2026-12-25 (`.ci/run` on
+a clean clone with an empty HOME, signoff 1.6c), worst case over the corners
+tt, ss_cold and ff_hot unless a corner is named. "Extracted" means the
+extracted comparator core with schematic neighbours.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -45,8 +45,8 @@ means the extracted comparator core with schematic neighbours.
 | code | within 1 LSB, every corner | 1 LSB | extracted | met |
 | code_mid (project) | codes 120 to 126 within 1 LSB | 0 LSB | extracted | met |
 | code_top_low_supply (project) | within 1 LSB, ff_hot at 1.62 V | 0 LSB | extracted | met |
-| window_width | 1.76 to 9.96 mV, 30 samples | -2.31 to 10.31 mV (31 of 630 outside) | extracted | not met |
-| window_rails (project) | 0.5 to 11.72 mV at 0, 0.05, 1.45, 1.5 V | 5.10 to 6.37 mV | extracted | met |
+| window_width | 1.76 to 9.96 mV, 30 samples | -2.31 to 10.31 mV (30 of 630 outside) | extracted | not met |
+| window_rails (project) | 0.5 to 11.72 mV at 0, 0.05, 1.45, 1.5 V | 5.09 to 6.37 mV | extracted | met |
 | window_clocked (project) | within 0.5 mV of the static window | 6.21 mV (ss_cold, code 63) | extracted | not met |
 | wakeup_time | at most 1000 ns | 904.3 ns | extracted | met |
 | wakeup_code | within 1 LSB | 1 LSB | extracted | met |
@@ -57,11 +57,16 @@ means the extracted comparator core with schematic neighbours.
 | active_power | at most 0.65 mW, tt | 0.397 mW | extracted | met |
 | mirror_stability | at least 45 degrees | 84.7 degrees (ff_hot, 1.4 V) | extracted | met |
 | startup | at most 500 ns | 430.2 ns (ss_cold) | extracted | met |
-| model_agreement | within 1 LSB | model not built | model | not built |
-| dnl, inl (stretch) | 0.5 and 1 LSB | model not built | model | not built |
-| logic_bench | 0 failures | 0 (mean 7.035 decisions) | RTL | met |
+| model_agreement | within 1 LSB, 24 levels, every corner | 1 LSB (tt, 0.15 V), 0 elsewhere | model against extracted | met |
+| dnl, inl (stretch) | 0.5 and 1 LSB | 0.032 and 0.037 LSB | model | met |
+| dnl_mismatch, inl_mismatch (project, stretch) | 0.5 and 1 LSB, 10 samples, tt | 0.059 and 0.690 LSB | model | met |
+| logic_bench | 0 failures | 0 (mean 7.035 decisions) | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | met |
-| flow rows | routed, slack, 5 % derate | flow script not built | - | not built |
+| flow_violations | no route violation | 0 | routed block | met |
+| flow_setup | no negative slack, slow and fast, 5 % derate | 8.04 ns (slow) | routed block | met |
+| flow_hold | no negative slack, slow and fast, 5 % derate | 0.236 ns (fast) | routed block | met |
+| flow_derate | at least 5 % | 5 % | routed block | met |
+| flow_routed_logic (project) | 0 failures | 0 | routed netlist | met |
 | dac_error (project) | within 0.4 LSB | -0.24 LSB (ff_hot) | extracted | met |
 | hold_pedestal (project) | within 0.15 LSB | 0.207 LSB (ss_cold) | extracted | not met |
 | hold_pedestal_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.168 LSB | extracted | not met |
@@ -71,27 +76,24 @@ means the extracted comparator core with schematic neighbours.
 | divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | extracted | met |
 | divider_wake, divider_wake_low_supply (project) | at most 20 ns | 5.0 ns, 3.6 ns | extracted | met |
 
-The drawn core alone (`signoff/window_core.toml`) passes DRC and LVS (142
-devices, 16 ports), measures 50729 um2, and gives a systematic width of 5.71
-to 6.01 mV at 0.75 V (extracted, SIGNOFF PASS). The crossings of the supply,
-temperature and passive ranges are in the crossings notes.
+The three planted faults were caught: the offset copy swapped (window_rails),
+the full-scale rule off by one (logic_bench, 32 failures) and the LSB
+termination drawn as a plain unit (dac_error, -1.05 LSB, which also moves the
+model's DNL from 0.03 to 0.73 LSB at tt). The drawn core alone
+(`signoff/window_core.toml`) passes DRC and LVS (142 devices, 16 ports),
+measures 50729 um2, and gives a systematic width of 5.71 to 6.01 mV at 0.75 V
+(extracted, SIGNOFF PASS). The crossings of the supply, temperature and
+passive ranges are in the crossings notes.
 
-A conversion is the costliest run. The deck that `signoff sim
-signoff/ennbisect.toml convert --corner tt --at vin=0.75` writes took 17.2 s
-wall and 19.1 s of CPU (user and system) when run by `ngspice -b` alone on
-2026-12-25. The CPU time exceeds the wall time because the Icarus
-co-simulator runs beside ngspice, and it has been seen to keep up to 1.7 cores
-busy. Most runs (the window's mismatch samples and the clocked window) have
-no co-simulator. On 2026-12-25 the whole CI on a clean clone took, with the
-number of sign-off jobs in parallel:
-
-| Jobs on 8 cores | Wall | User and system |
-|---|---|---|
-| 5 (the cores divided by 1.7) | 34:51 | 163 core-minutes |
-| 8 | 24:51 | 184 core-minutes |
-| 7, as `.ci/run` now runs (commit f7ecbf9) | 27:42 | 182 core-minutes |
-
-The last is within 30 minutes but about 2 core-minutes over the plan's 180.
+A conversion is the costliest run. One convert run at tt takes about 34 s of
+one core: 15 s for the transistor conversion (ngspice with the Icarus
+co-simulator, which adds no measurable CPU of its own here, 30.5 s of CPU for
+30.9 s of wall time for two conversions) and about 20 s for the block runs
+that feed the model. A window point takes about 2 s. The whole CI on a clean
+clone took 19:49 wall and 7413 s user plus 259 s system, 128 core-minutes,
+with seven sign-off jobs on eight cores (the plan allows 180). Earlier runs
+took 182 core-minutes, when the window bench swept VHOLD in DC (see the
+failure notes).
 
 ## Getting started
 
@@ -106,14 +108,24 @@ extracted netlist, so the layout must be built first:
 
     make layout
 
-One conversion at the typical corner on the schematic, printing the code:
+The real-number model (in `model/`, with the control RTL) is built by
+
+    make model
+
+One conversion at the typical corner, printing the transistor code and the
+model's code:
 
     make convert VIN=0.75
 
-The tests (control logic in Icarus, the mapped netlist, the d_cosim hook-up
-and the benches' own measurements):
+The tests (control logic around the model in Icarus, the mapped netlist, the
+d_cosim hook-up, the model, the flow's report parsers and the benches' own
+measurements):
 
     make test
+
+`make flow` runs the control through the stock OpenROAD flow for sky130hd
+(`$FLOW_HOME`) and prints its route violations, slack and derate. The
+sign-off runs it as the flow bench.
 
 CI runs `.ci/run`, which builds everything, runs the tests and then
 `signoff run` on each configuration in `signoff/`, and prints
@@ -125,6 +137,10 @@ in the window_core notes) and `make -j 4 crossings` (each block's shortest
 bench at the crossings of the supply, temperature and passive ranges, in the
 crossings notes).
 
+The datasheet's plots are drawn by `python3 doc/plots.py --run FOLDER` from
+the run folders of a sign-off run (it needs matplotlib, which the CI does not
+install).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -132,8 +148,10 @@ crossings notes).
 | `cells/` | one SPICE subcircuit a block, and `ennbisect_analog.spice`, the analog level that the decks include |
 | `layout/` | the klayout.db script that draws window_core |
 | `rtl/` | `ennbisect_control.sv`, the conversion control |
-| `benches/` | the ngspice decks that `signoff` runs, the stability bench that finds the loop strips in an extracted netlist, and the sensitivity deck |
+| `model/` | the real-number model of the analog level and its runner |
+| `flow/` | the OpenROAD flow configuration, SDC and script for the control |
+| `benches/` | the ngspice decks that `signoff` runs, the convert and linearity command benches with the model's block runs, the stability bench that finds the loop strips in an extracted netlist, and the sensitivity deck |
 | `crossings/` | the configuration of the crossing corners |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | logic testbenches, measurement tests, their cases and the planted faults |
-| `doc/` | datasheet, design review, failure notes, window_core notes and crossings notes |
+| `doc/` | datasheet and its plots with their script, design review, failure notes, window_core notes and crossings notes |
