@@ -30,11 +30,17 @@ XSN VIN GATE_N VHOLD AVSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.35 ad=2.61 as=2.61
 XSP VIN SAMPLE_B VHOLD AVDD sky130_fd_pr__pfet_01v8_lvt W=18 L=0.7 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * DUMMIES
-* The nfet dummy is 0.76 of its switch and the pfet dummy 0.715, because the
+* The nfet dummy is 0.79 of its switch and the pfet dummy 0.715, because the
 * hold side takes more than half of the channel charge with the 1 kOhm source.
-* Both ratios are the minimax over the locked corners and the crossings.
-XDN VHOLD DUMMY_N VHOLD AVSS sky130_fd_pr__nfet_01v8_lvt W=6.84 L=0.35 ad=1.98 as=1.98 pd=14.26 ps=14.26
+XDN VHOLD DUMMY_N VHOLD AVSS sky130_fd_pr__nfet_01v8_lvt W=7.11 L=0.35 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XDP VHOLD DUMMY_P VHOLD AVDD sky130_fd_pr__pfet_01v8_lvt W=12.87 L=0.7 ad=3.73 as=3.73 pd=26.32 ps=26.32
+
+* PEDESTAL TRIM
+* The drawn comparator kicks the held input up by 0.1 to 0.2 LSB when the DAC
+* steps before a decision. DUMMY_P falls after both switches are off, and these
+* two finger capacitors (about 0.8 fF each) take 0.12 LSB back at every level.
+XCT1 VHOLD DUMMY_P AVSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XCT2 VHOLD DUMMY_P AVSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * HOLD CAPACITOR
 XCH VHOLD AVSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 ; 4.0 pF

@@ -344,3 +344,17 @@ hold_pedestal_low_supply gave 0.274 and 0.207 LSB, hold_fullscale_low_supply
   offsets part of it. The row is met there.
 - startup took 513 ns at ff_hot_high_rc, against 500.0 ns in the first run.
   ss_hot_low came within 0.3 ns of the limit (499.7 ns).
+
+Pedestal trim
+-------------
+
+After the second run the sampler got a pedestal trim (two finger capacitors
+from DUMMY_P onto VHOLD and the nfet dummy at 0.79 of its switch, see the
+failure notes). We ran the hold bench alone at every crossing on that change
+(``signoff sim crossings/crossings.toml hold --corner C --samples 0``,
+extracted core). The pedestal misses at four crossings: ff_cold_high (-0.191
+LSB, 0.193 LSB at 1.62 V), ss_cold_high (-0.185), ss_cold_low_rc (0.185) and
+ss_hot_low_rc (0.163). The held full scale misses at ff_cold_high (0.163, 0.193
+at 1.62 V) and at fs_hot (-0.215), where the switch's droop is no longer
+offset by the pedestal. The other benches were not run again at the crossings.
+

@@ -308,9 +308,28 @@ recorded these attempts (``signoff sim signoff/ennbisect.toml hold --corner C``)
 - An empty track on each side of VHOLD (VDAC coupling 1.13 fF): 0.187 LSB at
   tt and 0.207 LSB at ss_cold. Kept.
 
-The rest sits in the input pairs' own cells and straps. A grounded shield
-under the VHOLD straps, or a bootstrapped sampler that drives the hold node
-harder, is what remains, and the hold rows stay listed until then.
+The rest sits in the input pairs' own cells and straps. With the extracted
+core the pedestal over level rose from about -0.04 LSB at 0 V to 0.19 to 0.21
+LSB near 0.75 V, a spread of 0.25 LSB that fits the 0.3 LSB window once it is
+centred. We tried these centring steps on the hold bench at the three corners:
+
+- A larger pfet dummy (0.80, 0.87 and 0.94 of its switch): it moves only the
+  upper levels (-0.21 to -0.80 LSB at 1.5 V on ff_hot at 1.62 V) and leaves
+  the hump at 0.75 V. Rejected.
+- One finger capacitor of about 0.8 fF from DUMMY_P, which falls after both
+  switches are off, onto VHOLD: a shift of -0.06 LSB at every level, 0.149
+  LSB at ss_cold. Too little margin.
+- Two of them: -0.12 LSB, but -0.16 LSB at 0 V on tt and ff_hot.
+- Two of them with the nfet dummy at 0.79 of its switch (0.76 before), which
+  lifts the low levels: -0.112 to 0.110 LSB at the three corners and at
+  ff_hot at 1.62 V. Kept, and hold_pedestal, hold_fullscale and
+  hold_pedestal_low_supply are met.
+
+At the crossings the trim leaves four pedestal misses of 0.16 to 0.19 LSB
+(ff_cold_high, ss_cold_high, ss_cold_low_rc, ss_hot_low_rc), against ten
+before, and it brings back the droop at fs_hot (-0.215 LSB), which the
+drawn core's pedestal had offset. A shield under VHOLD or a bootstrapped
+sampler is what remains for those.
 
 Pedestal at cold and skewed crossings
 -------------------------------------
