@@ -38,10 +38,10 @@ XKY PDB Y sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF
 * WAKE-UP BOOST
 * The comparator's regulating amplifiers take their bias from NBIAS and PBIAS
 * and slew their mirror gates at 1 to 3 uA, which took over 500 ns at ss_cold.
-* For about 50 ns after PD falls, XBN and XBP drive both lines hard, and the
+* For about 15 ns after PD falls, XBN and XBP drive both lines hard, and the
 * lines' own diodes and buffer take them back before the first decision.
 XDR PDB PDL AVSS sky130_fd_pr__res_high_po_0p35 l=500 ; about 460 kOhm
-XDC PDL AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF
+XDC PDL AVSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, a longer boost overshoots at ff, 85 C with high passives
 XLIP PDLB PDL AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLIN PDLB PDL AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XWNA WAKEB PDB WS AVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; NAND of PDB and PDLB

@@ -358,3 +358,12 @@ ss_hot_low_rc (0.163). The held full scale misses at ff_cold_high (0.163, 0.193
 at 1.62 V) and at fs_hot (-0.215), where the switch's droop is no longer
 offset by the pedestal. The other benches were not run again at the crossings.
 
+
+Shorter wake-up boost
+---------------------
+
+The bias's wake-up one-shot now uses 32 fF instead of 100 fF (about 15 ns of
+boost, see the failure notes). We ran the startup bench alone at every
+crossing on that change (``signoff sim crossings/crossings.toml startup
+--corner C --samples 0``, extracted core). It met at all twelve, from 269 ns
+(ss_cold_low_rc) to 483 ns (ff_hot_high_rc).

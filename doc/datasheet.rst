@@ -72,7 +72,7 @@ registered at the next rising edge (E1 to E8).
 
 A START is taken only if PD was already low at the falling edge of CLK before
 it, so when PD falls late in a clock period the conversion starts one clock
-later. A one-shot of about 50 ns in the bias drives the comparator's bias
+later. A one-shot of about 15 ns in the bias drives the comparator's bias
 lines right after PD falls.
 
 .. list-table::

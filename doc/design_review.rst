@@ -176,7 +176,7 @@ of ``signoff sim`` at the corner named.
      - 1 uA on 0.31 pF left a 0.9 % error 69 ns after a step at ss_cold.
      - blocker
      - Flipped-voltage-follower inputs whose follower bias covers the
-       slew, and a 50 ns wake-up boost on NBIAS and PBIAS.
+       slew, and a short wake-up boost on NBIAS and PBIAS (15 ns).
      - window_clocked, wakeup_phase and wakeup_phase_time over phase_ns 2,
        25, 50, 75 and 98 at every corner.
    * - DR17

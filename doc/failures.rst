@@ -135,8 +135,9 @@ edge before it, so the first decision comes at least 100 ns after PD. Even so,
 second comparator. The bias was near its final value 70 ns after PD, but the
 comparator's followers slewed their mirror gates on 1 to 3 uA: GN1A was still
 at 0.47 V 200 ns after PD, GN2A at 0.55 V after 540 ns, and the latch nodes
-stayed near 0 V for 200 ns. A one-shot of about 50 ns in the bias (460 kOhm
-and 100 fF from PDB) now drives NBIAS up and PBIAS down right after PD falls.
+stayed near 0 V for 200 ns. A one-shot in the bias (460 kOhm and 100 fF from
+PDB, about 50 ns, later 32 fF and about 15 ns, see Start-up at ff, 85 C with
+high passives) now drives NBIAS up and PBIAS down right after PD falls.
 The time is 852 to 927 ns and the code within 1 LSB at every corner and at
 phase_ns 2, 25, 50, 75 and 98 (``signoff sim signoff/ennbisect.toml wakeup
 --corner C --at vin=0,0.744141,1.494141 --at phase_ns=2,25,50,75,98``,
@@ -369,9 +370,17 @@ Start-up at ff, 85 C with high passives
 
 startup took 500.0 ns at ff, 85 C, 1.62 V with high passives. After the 50 ns
 wake-up boost the NBIAS probe current overshoots to 18 times its final value,
-and the bias core recovers with a time constant of about 150 ns. It is met at
-the three sign-off corners and the other eleven crossings, and listed as
-open. The second crossings run (extracted core) gave 513 ns.
+and the bias core recovers with a time constant of about 150 ns. The second
+crossings run (extracted core) gave 513 ns. We tried, with the startup bench
+at that crossing and at ss_cold and the wake-up at ss_cold with phase_ns 98:
+
+- XBN at W = 2 instead of 3: 513.0 ns.
+- The one-shot's capacitor at 72 fF instead of 100 fF: 502.9 ns.
+- At 50 fF: 493.2 ns.
+- At 32 fF (a boost of about 15 ns): 483.1 ns, 373 ns at ss_cold, and every
+  other crossing within 446 ns. Kept. Every wakeup row at ss_cold was met
+  again (904 ns, 927 ns over the clock phase, codes within 1 LSB), so the
+  shorter boost still serves the wake-up.
 
 CI over its CPU budget
 ----------------------
