@@ -161,17 +161,23 @@ def thresholds(header, netlist, folder):
     return rows
 
 
+def section(control, heading, bench):
+    """Index of a capitals heading that stands once in a bench's control block."""
+    marks = [index for index, line in enumerate(control) if line.strip() == heading]
+    if len(marks) != 1:
+        raise BlockRunError(f"the {bench} bench has no single section '{heading}'")
+    return marks[0]
+
+
 # DAC
 # Only the cdac bench's code 0 and single-bit transient, whose figures the
 # model reads. The rest of the bench costs 30 s at tt.
 def dac(header, netlist, folder):
     title, lines = bench_lines("cdac.sp")
     netlist_part, control = control_split(lines)
-    marks = [index for index, line in enumerate(control) if line.strip() == "* CODE 0 AND SINGLE BITS"]
-    if len(marks) != 1:
-        raise BlockRunError("the cdac bench has no single section '* CODE 0 AND SINGLE BITS'")
+    start = section(control, "* CODE 0 AND SINGLE BITS", "cdac")
     saves = [line for line in control if line.strip().lower().startswith("save ")]
-    body = [*netlist_part, ".control", *saves, *control[marks[0]:], ".endc"]
+    body = [*netlist_part, ".control", *saves, *control[start:], ".endc"]
     write_deck(folder / "cdac.sp", title, body, header, netlist)
     found = checked(run_ngspice(folder, "cdac"), "cdac")
 
@@ -187,10 +193,7 @@ def dac(header, netlist, folder):
 def pedestal(header, netlist, folder):
     title, lines = bench_lines("hold.sp")
     netlist_part, control = control_split(lines)
-    marks = [index for index, line in enumerate(control) if line.strip() == "* ACQUISITION AND DROOP IN THE SWEEP"]
-    if len(marks) != 1:
-        raise BlockRunError("the hold bench has no single section '* ACQUISITION AND DROOP IN THE SWEEP'")
-    loop = control[:marks[0]]
+    loop = control[:section(control, "* ACQUISITION AND DROOP IN THE SWEEP", "hold")]
 
     heads = [index for index, line in enumerate(loop) if re.match(r"^foreach tag\s", line.strip())]
     steps = [index for index, line in enumerate(loop) if line.strip() == "let k = k + 1"]
