@@ -12,7 +12,7 @@ The comparator core (window_core) is drawn and every bench simulates its
 extracted netlist. The other analog blocks are still schematics. A
 real-number SystemVerilog model of the analog level, with parameters from
 block runs at the same corner, serves the full-ramp linearity and the logic
-testbench. Every figure below is from the CI run of commit b0dffdc on
+testbench. Every figure below is from the CI run of commit acbd1b4 on
 2026-12-25 (``.ci/run``, signoff 1.6c), worst case over tt, ss_cold and
 ff_hot unless a corner is named.
 
@@ -139,11 +139,11 @@ A row marked (project) is the project's own.
    * - Wake-up to a code within 1 LSB
      - at most 1 us
      - 927 ns, code within 1 LSB
-     - ss_cold, phase_ns 75
+     - ff_hot, phase_ns 75
      - extracted
    * - Power-down current, AVDD and VREF
      - at most 200 nA
-     - 10.5 nA (9.9 nA at 1.62 V)
+     - 10.7 nA (9.4 nA at 1.62 V)
      - ff_hot
      - extracted
    * - Active power, AVDD and VREF
@@ -158,13 +158,13 @@ A row marked (project) is the project's own.
      - extracted
    * - Bias start-up
      - at most 500 ns
-     - 430 ns
-     - ss_cold
+     - 378 ns
+     - ff_hot
      - extracted
    * - Model against transistors, 24 levels
      - within 1 LSB
      - 1 LSB
-     - tt at 0.15 V
+     - tt at 0.087891 V
      - model, extracted
    * - DNL, INL (stretch)
      - 0.5 and 1 LSB
@@ -183,12 +183,12 @@ A row marked (project) is the project's own.
      - extracted
    * - Hold pedestal at the decision state (project)
      - within 0.15 LSB
-     - 0.207 LSB, not met
-     - ss_cold
+     - -0.112 LSB (0.110 LSB at 1.62 V)
+     - tt (ff_hot)
      - extracted
    * - Held 1.5 V after 800 ns (project)
      - within 0.15 LSB
-     - 0.189 LSB, not met
+     - 0.084 LSB
      - tt
      - extracted
    * - Logic testbench around the model, reset test
@@ -265,8 +265,10 @@ Known limits
 - The window under mismatch is wider than planned (width sigma of 1.2 to
   2.7 mV against about 1.2 mV, see the failure notes), so the window_width
   row is not met at any corner.
-- The drawn core couples its wiring onto VHOLD, so the hold pedestal misses
-  its 0.15 LSB budget (0.17 to 0.21 LSB).
+- The drawn core couples its wiring onto VHOLD. A trim capacitor centres the
+  pedestal within its 0.15 LSB budget at the sign-off corners, but it still
+  misses at four cold or skewed crossings (see the crossings notes), and the
+  pfet switch's droop at fs, 85 C leaves the held 1.5 V at -0.215 LSB.
 - After a large DAC step the clocked thresholds move by a few mV from the
   static ones, so the window_clocked row is not met.
 - The input-pair offset is not a common offset: it differs between the n and

@@ -98,7 +98,7 @@ of ``signoff sim`` at the corner named.
        window bench reads its thresholds on a two-way transient triangle
        (about 2 s a run, repair 6 below).
      - The CI run time, recorded in the README and the closing note of each
-       landing: 19:49 wall and 128 core-minutes for commit b0dffdc.
+       landing: 22:19 wall and 144 core-minutes for commit acbd1b4.
    * - R1
      - The first decision gets half a clock
      - With the DAC enabled on the falling edge, code 125 could end at 127.
@@ -246,6 +246,6 @@ Repairs after the review of the first cut
        bench, whose DC sweep needed gmin stepping at every point in the
        sign-off's HSPICE compatibility mode. The bench now reads each
        threshold on a two-way triangle (within 4 uV of the DC sweep), and
-       the CI took 19:49 and 128 core-minutes with the model's block runs
+       the CI took 22:19 and 144 core-minutes with the model's block runs
        and the flow added.
      - The README, ``.ci/run``, and the CI time in the closing note.

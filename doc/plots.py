@@ -116,6 +116,7 @@ def plot_wakeup(run_dir, scratch, out):
     logic.plot(time_ns, hr, linewidth=0.8, label="HR")
     logic.plot(time_ns, [v - 2 for v in eoc], linewidth=0.8, label="EOC")
     logic.set_yticks([])
+    logic.set_ylim(-2.5, 10.5)
     logic.legend(fontsize=6, ncol=5, loc="upper left")
     analog.plot(time_ns, vhold, linewidth=0.8, label="VHOLD")
     analog.plot(time_ns, vdac, linewidth=0.8, label="VDAC")

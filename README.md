@@ -33,7 +33,7 @@ real-number model takes its parameters from block runs at the same corner and
 sample. Rows that are not met are listed in `signoff/pending` with their best
 figure.
 
-All figures are from the CI run of commit b0dffdc on 2026-12-25 (`.ci/run` on
+All figures are from the CI run of commit acbd1b4 on 2026-12-25 (`.ci/run` on
 a clean clone with an empty HOME, signoff 1.6c), worst case over the corners
 tt, ss_cold and ff_hot unless a corner is named. "Extracted" means the
 extracted comparator core with schematic neighbours.
@@ -52,12 +52,12 @@ extracted comparator core with schematic neighbours.
 | wakeup_code | within 1 LSB | 1 LSB | extracted | met |
 | wakeup_mid (project) | within 1 LSB | 1 LSB | extracted | met |
 | wakeup_phase, wakeup_phase_time (project) | 1 LSB and 1000 ns, phase_ns 2 to 98 | 1 LSB, 927.3 ns | extracted | met |
-| powerdown_current | at most 200 nA, ff_hot | 10.5 nA | extracted | met |
-| powerdown_low_supply (project) | at most 200 nA, ff_hot at 1.62 V | 9.9 nA | extracted | met |
+| powerdown_current | at most 200 nA, ff_hot | 10.7 nA | extracted | met |
+| powerdown_low_supply (project) | at most 200 nA, ff_hot at 1.62 V | 9.4 nA | extracted | met |
 | active_power | at most 0.65 mW, tt | 0.397 mW | extracted | met |
 | mirror_stability | at least 45 degrees | 84.7 degrees (ff_hot, 1.4 V) | extracted | met |
-| startup | at most 500 ns | 430.2 ns (ss_cold) | extracted | met |
-| model_agreement | within 1 LSB, 24 levels, every corner | 1 LSB (tt, 0.15 V), 0 elsewhere | model against extracted | met |
+| startup | at most 500 ns | 378.2 ns (ff_hot) | extracted | met |
+| model_agreement | within 1 LSB, 24 levels, every corner | 1 LSB | model against extracted | met |
 | dnl, inl (stretch) | 0.5 and 1 LSB | 0.032 and 0.037 LSB | model | met |
 | dnl_mismatch, inl_mismatch (project, stretch) | 0.5 and 1 LSB, 10 samples, tt | 0.059 and 0.690 LSB | model | met |
 | logic_bench | 0 failures | 0 (mean 7.035 decisions) | RTL around the model | met |
@@ -68,10 +68,10 @@ extracted comparator core with schematic neighbours.
 | flow_derate | at least 5 % | 5 % | routed block | met |
 | flow_routed_logic (project) | 0 failures | 0 | routed netlist | met |
 | dac_error (project) | within 0.4 LSB | -0.24 LSB (ff_hot) | extracted | met |
-| hold_pedestal (project) | within 0.15 LSB | 0.207 LSB (ss_cold) | extracted | not met |
-| hold_pedestal_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.168 LSB | extracted | not met |
-| hold_fullscale (project) | within 0.15 LSB | 0.189 LSB (tt) | extracted | not met |
-| hold_fullscale_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.066 LSB | extracted | met |
+| hold_pedestal (project) | within 0.15 LSB | -0.112 LSB (tt) | extracted | met |
+| hold_pedestal_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.110 LSB | extracted | met |
+| hold_fullscale (project) | within 0.15 LSB | 0.084 LSB (tt) | extracted | met |
+| hold_fullscale_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | -0.014 LSB | extracted | met |
 | hold_acquire (project) | within 0.25 LSB | 0.002 LSB | extracted | met |
 | divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | extracted | met |
 | divider_wake, divider_wake_low_supply (project) | at most 20 ns | 5.0 ns, 3.6 ns | extracted | met |
@@ -90,7 +90,7 @@ one core: 15 s for the transistor conversion (ngspice with the Icarus
 co-simulator, which adds no measurable CPU of its own here, 30.5 s of CPU for
 30.9 s of wall time for two conversions) and about 20 s for the block runs
 that feed the model. A window point takes about 2 s. The whole CI on a clean
-clone took 19:49 wall and 7413 s user plus 259 s system, 128 core-minutes,
+clone took 22:19 wall and 8387 s user plus 272 s system, 144 core-minutes,
 with seven sign-off jobs on eight cores (the plan allows 180). Earlier runs
 took 182 core-minutes, when the window bench swept VHOLD in DC (see the
 failure notes).
