@@ -108,7 +108,7 @@ test-measure: cosim
 # MODEL
 # The real-number model of the analog level with the control RTL, one
 # conversion a run (+vin=V) or a ramp (+ramp=N), from a parameter file
-# (+params=FILE). The linearity bench builds its own copy from the same sources.
+# (+params=FILE). The convert and linearity benches run this build.
 .PHONY: model test-model
 model: $(BUILD)/model/ennbisect_model.vvp
 

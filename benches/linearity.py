@@ -11,7 +11,7 @@ CODES = 256
 LEVELS_PER_CODE = 32
 MARGIN = 8          # LSB of ramp below 0 V and above VREF
 STEPS = (CODES + 2 * MARGIN) * LEVELS_PER_CODE
-RUNNER_SOURCES = ["model/ennbisect_analog.sv", "model/ennbisect_model.sv", "rtl/ennbisect_control.sv"]
+RUNNER = Path(__file__).resolve().parents[1] / "build" / "model" / "ennbisect_model.vvp"  # make model
 
 
 # MODEL PARAMETERS
@@ -56,17 +56,13 @@ def centred_params(text):
 
 
 # RAMP
-# Every run builds its own runner, so that parallel corner and sample runs
-# never share one. The ramp overdrives the range by MARGIN at both ends,
-# because under mismatch the window's midpoint near 0 V can sit about 2 LSB low,
-# which moves the first transitions below 0 V.
+# The ramp overdrives the range by MARGIN at both ends, because under mismatch
+# the window's midpoint near 0 V can sit about 2 LSB low, which moves the first
+# transitions below 0 V.
 def run_ramp(params, folder, steps, low, high):
-    runner = folder / "ennbisect_model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(runner)] + RUNNER_SOURCES,
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise RuntimeError(f"the model runner did not build:\n{build.stderr}")
-    run = subprocess.run(["vvp", "-N", str(runner), f"+params={params}", f"+ramp={steps}",
+    if not RUNNER.exists():
+        raise RuntimeError(f"the model runner {RUNNER} is not built (make model)")
+    run = subprocess.run(["vvp", "-N", str(RUNNER), f"+params={params}", f"+ramp={steps}",
                           f"+from={low!r}", f"+to={high!r}"],
                          capture_output=True, text=True, timeout=600)
     (folder / "ramp.log").write_text(run.stdout + run.stderr)
