@@ -222,14 +222,14 @@ def pedestal(header, netlist, folder):
 # current within 10 % of its final value after PD falls, with VHOLD 50 mV
 # above VDAC, so the bias, the mirrors, the latches and the output stages have
 # all come up and the latches have resolved. Its bias figure is not: after the
-# 50 ns wake-up boost the bias overshoots and takes about 400 ns to settle,
-# while the converter already decides right 100 ns after PD.
+# wake-up boost the bias overshoots and takes hundreds of ns to settle, while
+# the converter already decides right 100 ns after PD.
 #
 # The bench spends 17 us on a slow supply ramp and long settled stretches.
 # Here each of its phases is shortened (the times below), every time in its
 # control section moving with its phase, for 5 s of CPU instead of 17 s at tt.
-# The figure then reads 62.6 ns against 62.4 ns for the whole bench, and 63.4
-# or 63.9 ns with PD high for 0.5 or 2 us.
+# With the 100 fF wake-up one-shot the figure read 62.6 ns against 62.4 ns
+# for the whole bench, and 63.4 or 63.9 ns with PD high for 0.5 or 2 us.
 STARTUP_US = {"ramp": 0.2, "pdrise": 0.6, "pdfall": 1.6, "tstop": 2.6}
 WAKE_FIGURE = 3  # bias after the ramp, bias after PD, outputs after the ramp, outputs after PD
 
