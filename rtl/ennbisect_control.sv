@@ -17,11 +17,12 @@ module ennbisect_control (
 );
 
     logic [7:0] left, right;
-    logic [2:0] step;   // decisions taken so far
-    logic       pd_at_fall; // PD at the last falling edge of CLK
+    logic [2:0] step;       // decisions taken so far
+    logic       pd_set;
+    logic       pd_hold;    // PD high at the last falling edge of CLK or since
 
     // DECISION
-    logic       found, top_code, last_step;
+    logic       found, top_code, last_step, start_taken, finish;
     logic [7:0] left_next, right_next;
     logic [8:0] sum_next;
 
@@ -37,28 +38,40 @@ module ennbisect_control (
         else if (!HL)
             right_next = B;
         sum_next = {1'b0, left_next} + {1'b0, right_next};
+
+        start_taken = !BUSY && START && !pd_hold;
+        finish      = BUSY && (found || top_code || last_step);
     end
 
-    // WAKE-UP
-    // A START is taken only if PD was already low at the falling edge before
-    // it. When PD falls in the last half clock before an edge, the conversion
-    // starts one clock later, so the bias and the comparator have at least
-    // half a clock plus the first high half before the first decision.
-    always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            pd_at_fall <= 1'b1;
+    // WAKE-UP AND ABORT
+    // A PD pulse between two rising edges collapses the bias and clamps the
+    // output stages, so PD sets pd_hold asynchronously however short it is,
+    // and pd_hold holds the conversion registers in reset. Only a falling edge
+    // that sees PD low clears it, so a START is taken only if PD was low at
+    // the falling edge before it, and the comparator gets at least half a
+    // clock plus the first high half before the first decision.
+    //
+    // PD falling close to a falling edge can leave pd_hold metastable on the
+    // release of its set. The conversion registers hold their reset values
+    // then, and no rising edge reads pd_hold for half a clock, which is ample
+    // time to resolve. RST_N sets it as well, so the conversion registers
+    // leave reset at a falling edge too. A glitch on pd_set can only set the
+    // flop, which at worst aborts a conversion or delays a start by a clock.
+    assign pd_set = PD || !RST_N;
+
+    always_ff @(negedge CLK or posedge pd_set) begin
+        if (pd_set)
+            pd_hold <= 1'b1;
         else
-            pd_at_fall <= PD;
+            pd_hold <= 1'b0;
     end
 
-    // REGISTERS
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    // CONVERSION REGISTERS
+    always_ff @(posedge CLK or posedge pd_hold) begin
+        if (pd_hold) begin
             SAMPLE  <= 1'b1;
             DAC_RST <= 1'b1;
             B       <= 8'd0;
-            D       <= 8'd0;
-            EOC     <= 1'b0;
             BUSY    <= 1'b0;
             left    <= 8'd0;
             right   <= 8'd0;
@@ -67,25 +80,16 @@ module ennbisect_control (
             // The first midpoint goes out with DAC_RST falling. The DAC
             // delays its bottom plates behind DAC_RST, so the top plates are
             // released first and the first decision still gets a whole clock.
-            if (START && !PD && !pd_at_fall) begin
+            if (start_taken) begin
                 SAMPLE  <= 1'b0;
                 DAC_RST <= 1'b0;
                 B       <= 8'd127;
-                EOC     <= 1'b0;
                 BUSY    <= 1'b1;
                 left    <= 8'd0;
                 right   <= 8'd255;
                 step    <= 3'd0;
             end
-        end else if (PD) begin
-            // abort keeps D and leaves EOC low
-            SAMPLE  <= 1'b1;
-            DAC_RST <= 1'b1;
-            B       <= 8'd0;
-            BUSY    <= 1'b0;
-        end else if (found || top_code || last_step) begin
-            D       <= top_code ? 8'd255 : B;
-            EOC     <= 1'b1;
+        end else if (finish) begin
             SAMPLE  <= 1'b1;
             DAC_RST <= 1'b1;
             B       <= 8'd0;
@@ -95,6 +99,21 @@ module ennbisect_control (
             right <= right_next;
             B     <= sum_next[8:1];
             step  <= step + 3'd1;
+        end
+    end
+
+    // RESULT
+    // RST_N alone clears D and EOC, so an abort keeps the last code with EOC
+    // low. BUSY is already low in an abort, which stops the end edge.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            D   <= 8'd0;
+            EOC <= 1'b0;
+        end else if (start_taken) begin
+            EOC <= 1'b0;
+        end else if (finish) begin
+            D   <= top_code ? 8'd255 : B;
+            EOC <= 1'b1;
         end
     end
 

@@ -237,6 +237,40 @@ module ennbisect_control_tb;
         @(negedge CLK) PD = 1'b1;
     endtask
 
+    // SHORT PD PULSE
+    // Pulses PD for 20 ns inside one half of CLK before a decision of a
+    // conversion that would run all eight, while no edge sees PD high. The
+    // conversion must stop with D kept and no EOC, and the next one must work.
+    task automatic pd_pulse(input int decision, input bit high_half);
+        int code, decisions, kept;
+        string half, where;
+
+        half = high_half ? "high" : "low";
+        where = $sformatf("a PD pulse in the %s half before decision %0d", half, decision);
+        convert(20000 + decision * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+        kept = code;
+
+        begin_conversion(180000 + decision * 1000, SWAPPED);
+        repeat (decision - 1) @(posedge CLK);
+        if (!high_half)
+            @(negedge CLK);
+        #15 PD = 1'b1;
+        #20 PD = 1'b0;
+
+        @(posedge CLK);
+        #SETTLE;
+        check_idle($sformatf("after %s", where));
+        check(EOC === 1'b0 && D === 8'(kept),
+              $sformatf("%s left EOC %b D %0d, expected D %0d", where, EOC, D, kept));
+        repeat (10) begin
+            @(posedge CLK);
+            #SETTLE check(EOC === 1'b0 && BUSY === 1'b0 && D === 8'(kept),
+                          $sformatf("EOC %b BUSY %b D %0d after %s", EOC, BUSY, D, where));
+        end
+
+        convert(230000 - decision * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
+    endtask
+
     // TESTS
     initial begin
         int code, decisions, total, most, previous;
@@ -371,6 +405,12 @@ module ennbisect_control_tb;
             @(negedge CLK) PD = 1'b0;
             convert(220000 + n * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
         end
+
+        // PD pulses that no rising edge sees
+        pd_pulse(1, 1'b0);
+        pd_pulse(4, 1'b0);
+        pd_pulse(8, 1'b0);
+        pd_pulse(4, 1'b1);
 
         // wake-up at both halves of the clock
         @(negedge CLK) PD = 1'b1;
