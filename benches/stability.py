@@ -3,33 +3,77 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 LOOPS = ["n1a", "n1b", "n2a", "n2b", "p1a", "p1b", "p2a", "p2b"]
 
-# LOOP RESISTORS
+# LOOP BREAKS
 # Each regulated input xi<loop> closes its loop through a drawn metal-1 strip
-# from g<loop> to the input device's gate. In the schematic it is RLOOP inside
-# the input's subcircuit. The extracted netlist is flat and renumbers its
-# devices, so there the strip is found by its two nets.
-def loop_breaks(netlist):
+# from g<loop> to the input device's gate. The strip's gate end moves to a new
+# node, with a 0 V source (VINJ) from there to the gate and a current source
+# (IINJ) into it. Neither has a DC value, so every loop keeps the closed
+# loop's operating point. In the schematic the strip is RLOOP inside the
+# input's subcircuit, and every input gets its own pair of sources. The
+# extracted netlist is flat and renumbers its devices, so there the strip is
+# found by its two nets.
+Break = namedtuple("Break", "vsource isource drive sense")
+
+
+def open_breaks(netlist):
+    lines = netlist.splitlines()
     breaks = {}
-    schematic = re.search(r"^RLOOP\s+G\s+SENSE\s", netlist, re.I | re.M)
     for loop in LOOPS:
         sense = f"xi{loop}_sense"
-        flat = re.search(rf"^(R\w*)\s+(?:g{loop}\s+{sense}|{sense}\s+g{loop})\s", netlist, re.I | re.M)
-        if flat:
-            breaks[loop] = (f"@r.xc.{flat.group(1).lower()}", f"xc.{sense}")
-        elif schematic and re.search(rf"^xi{loop}\s", netlist, re.I | re.M):
-            breaks[loop] = (f"@r.xc.xi{loop}.rloop", f"xc.xi{loop}.sense")
-    return breaks
+        node = f"xi{loop}_break"
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) < 3 or not re.fullmatch(r"R\w*", words[0], re.I):
+                continue
+            nets = [word.lower() for word in words[1:3]]
+            if sorted(nets) != sorted([f"g{loop}", sense]):
+                continue
+            words[1 + nets.index(sense)] = node
+            lines[index] = " ".join(words) + "\n" + "\n".join([
+                f"VINJ_{loop} {node} {sense} dc 0 ac 0",
+                f"IINJ_{loop} 0 {node} dc 0 ac 0",
+            ])
+            breaks[loop] = Break(f"v.xc.vinj_{loop}", f"i.xc.iinj_{loop}",
+                                 f"xc.{node}", f"xc.{sense}")
+            break
+
+    if breaks:
+        return "\n".join(lines) + "\n", breaks
+
+    opened = []
+    subckt = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if len(words) >= 2 and words[0] == ".subckt":
+            subckt = words[1]
+        elif words[:1] == [".ends"]:
+            subckt = None
+        elif subckt and words[:3] == ["rloop", "g", "sense"]:
+            words = line.split()
+            words[2] = "BREAK"
+            lines[index] = " ".join(words) + "\nVINJ BREAK SENSE dc 0 ac 0\nIINJ 0 BREAK dc 0 ac 0"
+            opened.append(subckt)
+    for line in lines:
+        words = [word for word in line.lower().split(";")[0].split() if "=" not in word]
+        loop = words[0][2:] if words and words[0].startswith("xi") else None
+        if loop in LOOPS and words[-1] in opened:
+            breaks[loop] = Break(f"v.xc.xi{loop}.vinj", f"i.xc.xi{loop}.iinj",
+                                 f"xc.xi{loop}.break", f"xc.xi{loop}.sense")
+    return "\n".join(lines) + "\n", breaks
 
 
 # DECK
-# AVDD carries the AC stimulus. Each loop takes two AC runs, closed and then
-# with its strip raised to 1 TOhm in AC only, so both share one operating
-# point. Their difference is the response to a source in series with the
-# strip, so T = -dv(g)/dv(sense), as with a 0 V source broken into the loop.
+# Middlebrook's double injection on one operating point. With VINJ driving,
+# Tv = -v(break)/v(sense). With IINJ driving 1 A into the break node, the
+# current through VINJ goes on into the gate, and the rest returns through
+# the strip, Ti = (1 - i(VINJ))/i(VINJ). T = (Tv Ti - 1)/(Tv + Ti + 2) holds
+# whatever the impedances on the two sides of the break, which here are gate
+# capacitances of similar size.
 def deck(header, netlist, vcm, breaks):
     lines = [
         "regulated mirror loop gain",
@@ -38,7 +82,7 @@ def deck(header, netlist, vcm, breaks):
         f".param vcm={vcm}",
         "",
         "* SUPPLIES",
-        "VDD avdd 0 dc {vdd} ac 1",
+        "VDD avdd 0 {vdd}",
         "VREFS vref_src 0 {vref}",
         "RREF vref_src vref 10",
         "VPD pd 0 0",
@@ -60,18 +104,19 @@ def deck(header, netlist, vcm, breaks):
         "",
         ".control",
     ]
-    for loop, (strip, sense) in breaks.items():
+    for loop, probe in breaks.items():
         lines += [
-            f"save v(xc.g{loop}) v({sense})",
+            f"save v({probe.drive}) v({probe.sense}) i({probe.vsource})",
+            f"alter @{probe.vsource}[acmag] = 1",
             "ac dec 20 1k 10g",
-            "set closed = $curplot",
-            f"let g_closed = v(xc.g{loop})",
-            f"let sense_closed = v({sense})",
-            f"let strip_ohm = {strip}[resistance]",
-            f"alter {strip}[ac] = 1e12",
+            "set voltage_run = $curplot",
+            f"let tv = -v({probe.drive})/v({probe.sense})",
+            f"alter @{probe.vsource}[acmag] = 0",
+            f"alter @{probe.isource}[acmag] = 1",
             "ac dec 20 1k 10g",
-            f"let gain = -({{$closed}}.g_closed - v(xc.g{loop}))/({{$closed}}.sense_closed - v({sense}))",
-            f"alter {strip}[ac] = {{$closed}}.strip_ohm",
+            f"alter @{probe.isource}[acmag] = 0",
+            f"let ti = (1 - i({probe.vsource}))/i({probe.vsource})",
+            "let gain = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)",
             "let gain_db = db(gain)",
             "let phase_deg = 180/pi*cph(gain)",
             "let dc_gain_db = gain_db[0]",
@@ -80,10 +125,9 @@ def deck(header, netlist, vcm, breaks):
             "meas ac unity when gain_db=0 fall=1",
             "if unity gt 0",
             "  meas ac phase_unity find phase_deg at=unity",
-            # At 0.1 V the n1 loops idle on the follower bias and their phase
-            # gains a whole turn below 1 MHz, so the phase at unity is taken
-            # as a lag of 0 to 360 degrees. A lag past 180 still prints a
-            # negative margin.
+            # The phase at unity is taken as a lag of 0 to 360 degrees, so a
+            # continuous phase that picked up a whole turn below unity reads
+            # the same. A lag past 180 still prints a negative margin.
             "  let turn = 360*ceil(phase_unity/360)",
             "  let margin = 180 + phase_unity - turn",
             "end",
@@ -101,14 +145,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.75"))
 
-    breaks = loop_breaks(Path(netlist).read_text())
+    opened, breaks = open_breaks(Path(netlist).read_text())
     missing = [loop for loop in LOOPS if loop not in breaks]
     if missing:
         print(f"no loop strip found for {' '.join(missing)}")
         return 1
 
+    opened_path = folder / "stability_netlist.spice"
+    opened_path.write_text(opened)
     path = folder / "stability.sp"
-    path.write_text(deck(header, netlist, vcm, breaks))
+    path.write_text(deck(header, opened_path, vcm, breaks))
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "stability.log").write_text(run.stdout + run.stderr)
     printed = 0

@@ -5,7 +5,7 @@
 * steers the amplifier current into G, so the single input device XM carries
 * the pair current plus that bias. The bias is subtracted only at the tails,
 * and the latches take it as common current. RLOOP is a short metal-1 strip
-* that the stability bench opens in AC to break the loop.
+* where the stability bench breaks the loop.
 .subckt input_n_fast D G VC PBIAS PD AVDD AVSS
 XM D SENSE AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gm/Id near 8
 RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
@@ -30,11 +30,14 @@ XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends input_p_fast
 
+* At 1.62 V and 85 C the n2 pair can be left with a few mV across it, and its
+* channel loads D. The loop's pole at D then sits near unity gain unless XC
+* runs on 3 uA, and XC stays narrow so that D sits low enough for the pair.
 .subckt input_p_slow D G VC NBIAS PDB AVDD AVSS
 XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=25 L=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; offset chain, large area
 RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
 XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, its error reaches every copy
+XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA as in the fast inputs, short to keep NBIAS light for the bias start-up
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends input_p_slow
 
