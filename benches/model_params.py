@@ -219,19 +219,36 @@ def pedestal(header, netlist, folder):
 # WAKE-UP
 # The model needs the time from PD falling until the comparator decides
 # right. The startup bench's fourth figure is that: the output stages' supply
-# current within 10 % of its final value after PD falls, with VHOLD 50 mV
-# above VDAC, so the bias, the mirrors, the latches and the output stages have
-# all come up and the latches have resolved. Its bias figure is not: after the
-# wake-up boost the bias overshoots and takes hundreds of ns to settle, while
-# the converter already decides right 100 ns after PD.
+# current within 10 % of its final value after PD falls, so the bias, the
+# mirrors, the latches and the output stages have all come up and the latches
+# have resolved. Its bias figure is not: after the wake-up boost the bias
+# overshoots and takes hundreds of ns to settle, while the converter already
+# decides right 100 ns after PD.
+#
+# The bench holds VHOLD 50 mV above VDAC, far more drive than a conversion
+# gives. Here VHOLD sits LSB/2 beyond the R threshold (VDAC + LSB/2), the
+# smallest overdrive that a code centre meets, and both latches still
+# resolve high.
 #
 # The bench spends 17 us on a slow supply ramp and long settled stretches.
 # Here each of its phases is shortened (the times below), every time in its
 # control section moving with its phase, for 5 s of CPU instead of 17 s at tt.
-# With the 100 fF wake-up one-shot the figure read 62.6 ns against 62.4 ns
-# for the whole bench, and 63.4 or 63.9 ns with PD high for 0.5 or 2 us.
+# At the bench's own 50 mV overdrive and with the 100 fF wake-up one-shot the
+# figure read 62.6 ns against 62.4 ns for the whole bench, and 63.4 or 63.9 ns
+# with PD high for 0.5 or 2 us.
 STARTUP_US = {"ramp": 0.2, "pdrise": 0.6, "pdfall": 1.6, "tstop": 2.6}
 WAKE_FIGURE = 3  # bias after the ramp, bias after PD, outputs after the ramp, outputs after PD
+
+
+def overdriven(netlist_part):
+    levels = [match[1] for line in netlist_part
+              for match in [re.fullmatch(rf"(?i)VDAC\s+vdac\s+0\s+({NUMBER})", line.strip())] if match]
+    holds = [index for index, line in enumerate(netlist_part) if re.match(r"(?i)VHOLD\s+vhold\s", line.strip())]
+    if len(levels) != 1 or len(holds) != 1:
+        raise BlockRunError("the startup bench has no single VDAC level and VHOLD source")
+    result = list(netlist_part)
+    result[holds[0]] = f"VHOLD vhold 0 {{{levels[0]} + vref/512 + vref/512}}"
+    return result
 
 
 def wake(header, netlist, folder):
@@ -258,6 +275,7 @@ def wake(header, netlist, folder):
         raise BlockRunError(f"the startup bench has a time of {match[0]} after its end")
 
     netlist_part, control = control_split(lines)
+    netlist_part = overdriven(netlist_part)
     control = [re.sub(r"(?<![\w.$&])(\d+(?:\.\d+)?)u\b", shortened, line) for line in control]
     params = [(name, f"{value:g}u") for name, value in STARTUP_US.items()]
     write_deck(folder / "startup.sp", title, [*netlist_part, ".control", *control, ".endc"],

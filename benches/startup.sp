@@ -49,6 +49,7 @@ CHR hr 0 5f
 
 .control
 save i(vddb) i(vddo) i(vrn) i(vrp)
+save @m.xb.xms.msky130_fd_pr__nfet_01v8[id] @m.xb.xsd.msky130_fd_pr__nfet_01v8[id]
 tran 1n 17u 0 2n
 
 let ramp = 10u
@@ -79,6 +80,21 @@ meas tran ibias_wake avg ibias from=16.5u to=$&tstop
 meas tran iout_wake avg iout from=16.5u to=$&tstop
 meas tran inb_wake avg inb from=16.5u to=$&tstop
 meas tran ipb_wake avg ipb from=16.5u to=$&tstop
+
+* START-UP LEG
+* XMS must be off once the bias is up, because any current it injects from
+* PBL into NBIAS moves the bias. The leg's current is read in XSD, which sinks
+* the pull-up of SU. A probe that is missing leaves the failing 1e6 nA.
+let start_ramp = 1e-3
+let start_wake = 1e-3
+let leg_ramp = 1e-3
+let leg_wake = 1e-3
+let istart = @m.xb.xms.msky130_fd_pr__nfet_01v8[id]
+let ileg = @m.xb.xsd.msky130_fd_pr__nfet_01v8[id]
+meas tran start_ramp avg istart from=$&settled to=13u
+meas tran start_wake avg istart from=16.5u to=$&tstop
+meas tran leg_ramp avg ileg from=$&settled to=13u
+meas tran leg_wake avg ileg from=16.5u to=$&tstop
 
 * SETTLING TIMES
 * A current has settled once it stays within 10 % of its final value. The
@@ -153,5 +169,14 @@ echo "ibias_ua = $&ibias_ua"
 echo "iavdd_ua = $&iavdd_ua"
 echo "inbias_ua = $&inbias_ua"
 echo "ipbias_ua = $&ipbias_ua"
+* Order: after the ramp, after PD.
+let start_na = 1e9 * start_ramp
+echo "start_na = $&start_na"
+let start_na = 1e9 * start_wake
+echo "start_na = $&start_na"
+let leg_na = 1e9 * leg_ramp
+echo "leg_na = $&leg_na"
+let leg_na = 1e9 * leg_wake
+echo "leg_na = $&leg_na"
 .endc
 .end

@@ -16,9 +16,11 @@ XMN2 NBIAS NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.
 
 * START-UP
 * XCK kicks SU high on the PD edge so that the core starts without waiting for
-* the weak pull-up. XSD releases SU once NBIAS is up.
+* the weak pull-up. XSW2 stays on once NBIAS is up, since its gate is still 1
+* to 1.4 V below AVDD, but XSD then sinks far more than XSW2 gives and holds SU
+* within a few tens of mV of AVSS, so XMS is off with VGS near -NBIAS.
 XSW1 SA PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSW2 SU NBIAS SA AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, off once NBIAS is up
+XSW2 SU NBIAS SA AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, weaker as NBIAS rises
 XSD SU NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, holds SU up until NBIAS nears its final value at ss_cold
 XSP SU PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS PBL SU NBIAS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
