@@ -19,12 +19,53 @@ VIN ?= 0.75
 all: test-logic synth
 
 # MAIN JOB
-# One conversion at the typical corner, transistors and model.
-convert: cosim model
-	signoff sim signoff/ennbisect.toml convert --corner tt --at vin=$(VIN) | grep -E '^convert'
+# One conversion at VIN at tt, 1.8 V, on the drawn comparator with the control
+# co-simulated, and the same level on the model. It prints one line: the
+# transistor code, its error against the ideal code, and the model's code and
+# difference. The supply is given with VIN, because signoff sim otherwise also
+# runs the 1.62 V point of the top-code row.
+CONVERT_LOG := $(BUILD)/convert.log
+
+convert: export CONVERT_VIN = $(VIN)
+convert:
+	@python3 -c 'import os, re, sys; vin = os.environ["CONVERT_VIN"]; \
+	    ok = re.fullmatch(r"\+?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", vin) and float(vin) <= 1.5; \
+	    sys.exit(0 if ok else "make convert: VIN=" + vin + " is not a level from 0 to 1.5 V")'
+	@$(MAKE) -s --no-print-directory cosim model layout
+	@status=0; signoff sim signoff/ennbisect.toml convert --corner tt --at vdd=1.8 --at vin=$(VIN) \
+	    --samples 0 -j 1 --out $(BUILD)/convert/run > $(CONVERT_LOG) 2>&1 || status=$$?; \
+	lines=$$(grep -cE '^convert tt .*[ ,]code=' $(CONVERT_LOG)); \
+	if [ $$status -ne 0 ] || [ "$$lines" != 1 ]; then \
+	    cat $(CONVERT_LOG); \
+	    echo "make convert: signoff sim exited with $$status and printed $$lines code lines" >&2; \
+	    exit 1; \
+	fi; \
+	grep -E '^convert tt .*[ ,]code=' $(CONVERT_LOG)
+
+# A bad VIN must stop make convert with its message before anything runs.
+# signoff and ngspice are shadowed by stubs that leave a mark when started.
+CONVERT_CHECK := $(BUILD)/convert_vin
+
+.PHONY: test-convert-vin
+test-convert-vin:
+	@rm -rf $(CONVERT_CHECK) && mkdir -p $(CONVERT_CHECK)/bin
+	@for tool in signoff ngspice; do \
+	    printf '#!/bin/sh\ntouch "%s/started"\n' "$(abspath $(CONVERT_CHECK))" > $(CONVERT_CHECK)/bin/$$tool; \
+	    chmod +x $(CONVERT_CHECK)/bin/$$tool; \
+	done
+	@for level in abc -0.1 2.0; do \
+	    if PATH="$(abspath $(CONVERT_CHECK))/bin:$$PATH" $(MAKE) --no-print-directory convert VIN=$$level \
+	        > $(CONVERT_CHECK)/out.txt 2>&1; then \
+	        echo "FAIL make convert VIN=$$level succeeded"; exit 1; \
+	    fi; \
+	    grep -qF "VIN=$$level is not a level from 0 to 1.5 V" $(CONVERT_CHECK)/out.txt \
+	        || { cat $(CONVERT_CHECK)/out.txt; echo "FAIL make convert VIN=$$level gave no VIN message"; exit 1; }; \
+	    [ ! -e $(CONVERT_CHECK)/started ] || { echo "FAIL make convert VIN=$$level started a simulation"; exit 1; }; \
+	    echo "PASS make convert VIN=$$level refused"; \
+	done
 
 # TESTS
-test: test-logic test-cosim test-gates test-measure test-flow test-model
+test: test-logic test-cosim test-gates test-measure test-flow test-model test-convert-vin test-results
 
 # D_COSIM
 cosim: $(BUILD)/cosim/ennbisect_control.vvp
@@ -138,14 +179,19 @@ test-flow:
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of crossings/crossings.toml,
-# outside CI. signoff sim exits with 1 when a row misses, and every row line is
-# kept, the misses too. The model is not judged here. Corners are separate
-# targets, so make -j runs several of them at once.
+# outside CI, and the wake-up at three levels and three clock phases. signoff
+# sim exits with 1 when a row misses, and every row line is kept, the misses
+# too. The model is not judged here. Corners are separate targets, so make -j
+# runs several of them at once. CROSSING_BENCHES picks some of the benches,
+# and a crossing's rows.txt then gathers the row lines of every bench run so
+# far.
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_cold_high \
 	ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc \
 	sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := divider cdac hold startup powerdown stability window
+CROSSING_BENCHES ?= divider cdac hold startup powerdown stability window convert wakeup
 CROSSING_LEVELS := 0.0,1.494141,1.5
+CROSSING_WAKE_LEVELS := 0.0,0.744141,1.494141
+CROSSING_WAKE_PHASES := 2,50,98
 JOBS ?= 1
 CROSSING_ROWS := $(CROSSINGS:%=$(BUILD)/crossings/%/rows.txt)
 
@@ -155,16 +201,22 @@ crossings: $(CROSSING_ROWS)
 	@cat $(BUILD)/crossings/rows.txt
 
 $(BUILD)/crossings/%/rows.txt: cosim
-	@rm -rf $(@D) && mkdir -p $(@D)
-	@for bench in $(CROSSING_BENCHES) convert; do \
-	    points=""; [ $$bench = convert ] && points="--at vin=$(CROSSING_LEVELS)"; \
+	@mkdir -p $(@D)
+	@for bench in $(CROSSING_BENCHES); do \
+	    case $$bench in \
+	        convert) points="--at vin=$(CROSSING_LEVELS)" ;; \
+	        wakeup) points="--at vin=$(CROSSING_WAKE_LEVELS) --at phase_ns=$(CROSSING_WAKE_PHASES)" ;; \
+	        *) points="" ;; \
+	    esac; \
+	    rm -rf $(@D)/$$bench $(@D)/$$bench.rows; \
 	    status=0; \
 	    signoff sim crossings/crossings.toml $$bench --corner $* --samples 0 $$points \
 	        -j $(JOBS) --out $(@D)/$$bench > $(@D)/$$bench.txt 2>&1 || status=$$?; \
 	    [ $$status -le 1 ] || { echo "$$bench at $* did not run (exit $$status)" >&2; exit 1; }; \
-	    grep -E '^row ' $(@D)/$$bench.txt | grep -v '^row model_agreement,' | sed 's/^/$* /'; \
-	done > $@.tmp
-	@mv $@.tmp $@
+	    grep -E '^row ' $(@D)/$$bench.txt | grep -v '^row model_agreement,' | sed 's/^/$* /' \
+	        > $(@D)/$$bench.rows; \
+	done
+	@cat $(@D)/*.rows > $@
 
 # SENSITIVITY
 # Each window_core device's share of the window's mismatch, 1 mV in series
@@ -186,8 +238,25 @@ PYTHON_EXE ?= python3
 
 layout: $(BUILD)/layout/window_core.gds
 
-# The script draws from the comparator netlist and writes the datasheet's
-# picture beside the GDS.
+# The script draws from the comparator netlist and writes only under build/.
 $(BUILD)/layout/window_core.gds: layout/window_core.py cells/window_core.spice
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/window_core.py cells/window_core.spice $@ doc/window_core_layout.png
+	$(PYTHON_EXE) layout/window_core.py cells/window_core.spice $@
+
+# DATASHEET
+# The plots from the run folders of a sign-off run (RUN, by default this
+# checkout's last one) and the layout picture. doc/plots.py needs matplotlib,
+# which CI does not install. The results tables of the README and the
+# datasheet are written from the same run.
+RUN ?= $(BUILD)/signoff
+
+.PHONY: plots results test-results
+plots: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/window_core.gds doc/window_core_layout.png
+	python3 doc/plots.py --run $(RUN)/ennbisect
+
+results:
+	python3 doc/results.py --run $(RUN)
+
+test-results:
+	python3 doc/results.py --self-test

@@ -1,11 +1,9 @@
 import math
-import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
-SOURCE, GDS, PNG = sys.argv[1:4]
+SOURCE, GDS = sys.argv[1:3]
 
 # FLOORPLAN
 # Columns run from left to right, each with its upper (p) and lower (n) row.
@@ -495,15 +493,3 @@ for net, (low, high) in spans.items():
         top.shapes(layer["met3label"]).insert(db.Text(net, low, yc))
 
 layout.write(GDS)
-
-# PICTURE
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.max_hier()
-view.load_layer_props(os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/klayout/tech/sky130A.lyp")
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-box_um = top.dbbox()
-view.save_image(PNG, 1200, int(1200 * box_um.height() / box_um.width()) + 1)

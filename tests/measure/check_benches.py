@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import cmath
 import math
 import os
 import re
@@ -62,6 +63,19 @@ def printed(name, count):
     def check(figures):
         found = len(values(figures, name))
         return None if found == count else f"got {found} x {name} expected {count} x {name}"
+    return check
+
+
+def in_order(name, expected, relative):
+    # each printed value against its own answer, within a fraction of it
+    def check(figures):
+        found = values(figures, name)
+        if len(found) != len(expected):
+            return f"got {len(found)} x {name} expected {len(expected)} x {name}"
+        for value, want in zip(found, expected):
+            if abs(value - want) > relative * abs(want):
+                return f"got {name} = {found} expected {expected} within {relative:.0%}"
+        return None
     return check
 
 
@@ -132,22 +146,69 @@ def loop_margin(gain, pole1, pole2):
     return 180.0 - math.degrees(math.atan(frequency / pole1) + math.atan(frequency / pole2))
 
 
-# Second poles of the loops in tests/cases/window_standin.spice, in the
-# order the bench visits them. Neighbours alternate between high and low
-# margins so a value carried over from the previous loop shows.
+def sweep_margin(response):
+    # phase margin at the first fall through 0 dB, phase followed from 1 kHz
+    previous, phase, last = None, 0.0, None
+    for step in range(14001):
+        frequency = 1e3 * 10 ** (step / 2000)
+        value = response(frequency)
+        if last is not None:
+            phase += cmath.phase(value / last)
+        last = value
+        if previous is not None and previous >= 1 > abs(value):
+            return 180.0 + math.degrees(phase)
+        previous = abs(value)
+    return -1
+
+
+def shared_loop(gain, pole1, pole2, series_source=False):
+    # Loop gain of shared_loop_body in tests/cases/loops_*.spice, or with
+    # series_source what a 0 V source alone at its strip reads,
+    # Tv = T (1 + Zg/Zs) + Zg/Zs with Zg and Zs the impedances of G and SENSE.
+    rout = 1 / (2 * math.pi * pole2 * 2e-12)
+
+    def response(frequency):
+        s = 2j * math.pi * frequency
+        z_g = rout / (1 + s * rout * 1e-12)
+        ratio = z_g * s * 1e-12
+        drive = gain / (1 + s / (2 * math.pi * pole1)) * z_g / rout
+        return drive + ratio if series_source else drive / (1 + ratio)
+    return response
+
+
+# Second poles of the loops in tests/cases/loops_standin.spice, in the order
+# the bench visits them. Neighbours alternate between high and low margins so
+# a value carried over from the previous loop shows. The loops marked shared
+# have equal capacitance on both sides of the break.
 LOOP_POLE2 = {
-    "xin1a": 100e6, "xin1b": 20e6, "xin2a": 300e6, "xin2b": None,
-    "xip1a": 200e6, "xip1b": 40e6, "xip2a": 150e6, "xip2b": 25e6,
+    "xin1a": (100e6, "shared"), "xin1b": (20e6, ""), "xin2a": (300e6, ""), "xin2b": (None, ""),
+    "xip1a": (200e6, ""), "xip1b": (40e6, "shared"), "xip2a": (150e6, ""), "xip2b": (25e6, ""),
 }
+
+
+def misread_by_series_source(pole2):
+    # the case must tell the methods apart
+    def check(figures):
+        true = sweep_margin(shared_loop(100, 1e6, pole2))
+        misread = sweep_margin(shared_loop(100, 1e6, pole2, series_source=True))
+        if abs(misread - true) <= 10:
+            return f"got a series-source error of {misread - true:.1f} deg expected more than 10"
+        return None
+    return check
 
 
 def loop_checks():
     checks = []
-    for loop, pole2 in LOOP_POLE2.items():
+    for loop, (pole2, body) in LOOP_POLE2.items():
         if pole2 is None:
             # gain 0.5 never reaches 0 dB
             checks.append(near("dc_gain_db", 20 * math.log10(0.5), 0.2, loop=loop))
             checks.append(near("phase_margin_deg", -1, 1e-6, loop=loop))
+        elif body == "shared":
+            checks.append(near("dc_gain_db", 40.0, 0.2, loop=loop))
+            checks.append(near("phase_margin_deg", sweep_margin(shared_loop(100, 1e6, pole2)), 1.0,
+                               loop=loop))
+            checks.append(misread_by_series_source(pole2))
         else:
             checks.append(near("dc_gain_db", 40.0, 0.2, loop=loop))
             checks.append(near("phase_margin_deg", loop_margin(100, 1e6, pole2), 1.0, loop=loop))
@@ -184,7 +245,9 @@ Case = namedtuple("Case", "name bench standin subckt params checks refused param
 
 ADC = "adc_standin.spice"
 WINDOW = "window_standin.spice"
-BLOCKS = ("blocks_standin.spice", "bench_devices_standin.spice")
+# The startup block run reads the bias's start-up devices, so the bias comes
+# from the startup stand-in and not from the window stand-in.
+BLOCKS = ("blocks_standin.spice", "bench_devices_standin.spice", "startup_standin.spice")
 
 CASES = [
     # The stand-in's DAC offset and pedestal stay well inside its window, and
@@ -231,6 +294,22 @@ CASES = [
     Case("wakeup_no_eoc", "wakeup", ADC, params={"vin": 0.744141, "phase_ns": 1500},
          checks=[near("time_ns", 1e6, 0)]),
 
+    # The control aborts on the pulse, and the second conversion gives code 127.
+    Case("pd_abort_pulse", "pd_abort", ADC, params={"vin": 0.75},
+         checks=[near("eoc_after_pulse", 0, 0), near("busy_at_pulse", 1, 0),
+                 near("code", 127, 0), near("code_error", 0, 0.01)]),
+    # With no pulse the first conversion ends with EOC before the second START.
+    Case("pd_abort_no_pulse", "pd_abort", ADC, params={"vin": 0.75, "pd_level": 0},
+         checks=[near("eoc_after_pulse", 1, 0), near("busy_at_pulse", 1, 0),
+                 near("code", 127, 0)]),
+    # A window 1 LSB low ends the first conversion at its first decision, so
+    # no conversion runs at the pulse and the figure must fail. The second
+    # conversion then needs eight decisions and has not ended by the end of
+    # the run.
+    Case("pd_abort_ended_early", "pd_abort", ADC, params={"vin": 0.75, "adc_shift_lsb": -1},
+         checks=[near("eoc_after_pulse", 1, 0), near("busy_at_pulse", 0, 0),
+                 near("code", -100, 0)]),
+
     Case("power_loads", "power", ADC, params={"adc_load_avdd": 3.6e3, "adc_load_vref": 15e3},
          checks=[near("active_mw", POWER_MW, 0.01 * POWER_MW)]),
     Case("powerdown_loads", "powerdown", ADC,
@@ -249,6 +328,28 @@ CASES = [
          checks=[near("width_mv", 6, 0.1, count=None), near("midpoint_mv", 1, 0.1, count=None)]),
     Case("window_no_right", "window", WINDOW, "window_standin", params={"window_right": 0.2},
          checks=[near("width_mv", -998, 1, count=None)]),
+
+    # after the ramp, then after PD
+    Case("startup_leg", "startup", "startup_standin.spice", "startup_load",
+         checks=[in_order("start_na", [500, 2000], 0.01), in_order("leg_na", [125, 1125], 0.01)]),
+    Case("startup_no_probe", "startup", "startup_no_probe_standin.spice", "startup_load",
+         checks=[near("start_na", 1e6, 0, count=2), near("leg_na", 1e6, 0, count=2)]),
+
+    # The 1 % band is reached 4.6 time constants after PD, on the slower tap.
+    Case("divider_p_slower", "divider", "divider_standin.spice", "divider_load",
+         checks=[near("wake_ns", 92.1, 1), near("lsb_half_n_mv", 2.93, 0.01),
+                 near("lsb_half_p_mv", 2.93, 0.01)]),
+    Case("divider_n_slower", "divider", "divider_standin.spice", "divider_load",
+         params={"divider_tau_n": 30e-9, "divider_tau_p": 5e-9},
+         checks=[near("wake_ns", 138.2, 1)]),
+    # 5 % above the band until 600.8 ns
+    Case("divider_overshoot", "divider", "divider_standin.spice", "divider_load",
+         params={"divider_tau_p": 5e-9, "divider_bump": 0.05},
+         checks=[near("wake_ns", 400.3, 0.5)]),
+    Case("divider_unsettled", "divider", "divider_standin.spice", "divider_load",
+         params={"divider_tau_p": 1e-6}, checks=[near("wake_ns", 1e6, 0)]),
+    Case("divider_dead_tap", "divider", "divider_standin.spice", "divider_load",
+         params={"divider_half_p": 0}, checks=[near("wake_ns", 1e6, 0), near("lsb_half_p_mv", 0, 0.001)]),
 
     Case("stability_loops", "stability", "loops_standin.spice", checks=loop_checks()),
     Case("stability_flat", "stability", "loops_flat_standin.spice", checks=loop_checks()),
