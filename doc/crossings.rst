@@ -12,9 +12,12 @@ specification allows, outside CI:
 
 The target runs ``signoff sim crossings/crossings.toml BENCH --corner C
 --samples 0`` for the divider, cdac, hold, startup, powerdown, stability and
-window benches, and convert at 0, 1.494141 and 1.5 V, and keeps every row
-line, the misses too, in ``build/crossings/rows.txt``. Rows that carry their
-own ``at`` (the low-supply rows at 1.62 V) are run with it at every crossing.
+window benches, convert at 0, 1.494141 and 1.5 V, and wakeup at 0, 0.744141
+and 1.494141 V with PD falling 2, 50 and 98 ns after a rising clock edge. It
+keeps every row line, the misses too, in ``build/crossings/rows.txt``. Rows
+that carry their own ``at`` (the low-supply rows at 1.62 V) are run with it at
+every crossing. ``CROSSING_BENCHES`` runs some of the benches alone, for
+example ``make crossings CROSSING_BENCHES=wakeup JOBS=2``.
 
 First run
 ---------
@@ -367,3 +370,153 @@ boost, see the failure notes). We ran the startup bench alone at every
 crossing on that change (``signoff sim crossings/crossings.toml startup
 --corner C --samples 0``, extracted core). It met at all twelve, from 269 ns
 (ss_cold_low_rc) to 483 ns (ff_hot_high_rc).
+
+Wake-up at the crossings
+------------------------
+
+The wakeup bench now runs at every crossing as well, at 0, 0.744141 and
+1.494141 V with PD falling 2, 50 and 98 ns after a rising clock edge. We ran
+that part alone (``make crossings CROSSING_BENCHES=wakeup JOBS=2``, extracted
+comparator core with schematic neighbours) on 2026-12-25, on the tree of the
+commit "Block runs: the wake-up comment no longer gives the old boost's
+length" with the control's asynchronous PD hold and the comparator's slow
+p-type inputs biased at 3 uA (XB at W 6). A crossing took about 3 min of
+wall time and 300 s of CPU. All 60 row lines were met (wakeup_time,
+wakeup_code, wakeup_mid, wakeup_phase and wakeup_phase_time over the nine
+points of each crossing).
+
+Every run at 1.494141 V gave code 255, and every run at 0 V gave code 0
+except at ss_cold_low_rc, where PD falling at 2 and 98 ns gave code 1. The
+table gives the slowest wake-up of the nine points and the codes at
+0.744141 V, the centre of code 127, for PD falling at 2, 50 and 98 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slowest (ns)
+     - Codes at 0.744141 V
+     - Worst error (LSB)
+   * - ff_hot_low
+     - 952.3
+     - 126, 128, 126
+     - 1
+   * - ss_hot_low
+     - 952.2
+     - 128, 128, 128
+     - 1
+   * - ff_cold_high
+     - 952.2
+     - 127, 127, 127
+     - 0
+   * - ss_cold_high
+     - 952.2
+     - 127, 127, 127
+     - 0
+   * - ss_cold_low_rc
+     - 952.2
+     - 126, 128, 126
+     - 1
+   * - ss_hot_low_rc
+     - 952.4
+     - 128, 128, 128
+     - 1
+   * - ff_cold_high_rc
+     - 952.3
+     - 127, 127, 127
+     - 0
+   * - ff_hot_high_rc
+     - 952.4
+     - 127, 127, 127
+     - 0
+   * - sf_cold
+     - 952.3
+     - 126, 126, 126
+     - 1
+   * - sf_hot
+     - 952.3
+     - 126, 128, 126
+     - 1
+   * - fs_cold
+     - 952.2
+     - 127, 127, 127
+     - 0
+   * - fs_hot
+     - 952.4
+     - 127, 127, 127
+     - 0
+
+The wake-up time is set by the control: EOC comes about 900 ns after PD at
+phase 2, 904 ns at phase 98 and 952 ns at phase 50, where PD falls in the low
+half of the clock and the start waits one more clock. A conversion that finds
+127 at its first decision ends after about 200 ns.
+
+At 0.744141 V the first code after wake-up missed the centre of code 127 by
+one code at six of the twelve crossings, within the 1 LSB limit. Seven
+crossings had first been run with the comparator's previous 1 uA bias in
+those inputs, and each gave the same verdicts, with one code of error at six
+of them. We have not separated the cause. The divider bench with the core
+waking from the bias cell shows the offset taps several mV away from LSB/2
+for hundreds of ns after PD at the sign-off corners, which covers the first
+decision at code 127.
+
+Start-up at the crossings
+-------------------------
+
+The startup bench now also prints the settled current of the start-up device
+XMS into NBIAS and of the XSW2 and XSD leg, after the supply ramp and after PD
+falls, and the project row startup_off holds XMS within 25 nA. XSW2 stays on,
+because its gate sits at NBIAS, but XSD holds SU within a few tens of mV of
+AVSS, so XMS is off.
+
+A first run of this bench at every crossing had the n2 inputs' follower bias
+at 3 uA through a device of W 6 and L 10, which added about 0.7 pF on NBIAS.
+The start-up then missed 500 ns at seven crossings, all at 1.62 V (510 to
+658 ns), each time on the bias after PD falls (failure notes). With that
+device at W 3 and L 5 we ran the startup bench again at every crossing
+(``signoff sim crossings/crossings.toml startup --corner C --samples 0``,
+extracted comparator core with schematic neighbours). It met at all twelve,
+and XMS carried less than 1e-11 nA everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - startup (ns)
+     - Leg current (nA)
+   * - ff_hot_low
+     - 368.3
+     - 18.8
+   * - ss_hot_low
+     - 449.6
+     - 7.8
+   * - ff_cold_high
+     - 282.9
+     - 108.2
+   * - ss_cold_high
+     - 363.0
+     - 74.8
+   * - ss_cold_low_rc
+     - 272.9
+     - 0.07
+   * - ss_hot_low_rc
+     - 320.9
+     - 2.8
+   * - ff_cold_high_rc
+     - 404.6
+     - 0.49
+   * - ff_hot_high_rc
+     - 478.1
+     - 34.1
+   * - sf_cold
+     - 373.8
+     - 0.16
+   * - sf_hot
+     - 438.7
+     - 11.9
+   * - fs_cold
+     - 336.4
+     - 0.26
+   * - fs_hot
+     - 402.1
+     - 14.0

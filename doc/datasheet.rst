@@ -59,6 +59,57 @@ Pins
      - supply
      - 1.62 to 1.98 V
 
+Blocks
+------
+
+Each analog block is one SPICE subcircuit in ``cells/``, and
+``cells/ennbisect_analog.spice`` joins them. Supplies are AVDD and AVSS for
+every block. Currents are the plan's budgets at tt, and the window_core and
+divider figures are measured (window_core notes, and the divider bench at tt
+on the schematic divider).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 14 26
+
+   * - Block
+     - Ports
+     - Current at tt
+     - Rows that judge it
+   * - sample_hold
+     - VIN (in, 0 to 1.5 V through 1 kOhm), SAMPLE (in, logic, high tracks),
+       VHOLD (out, held input on the hold capacitor)
+     - switching only
+     - hold_pedestal, hold_fullscale, hold_acquire and their low-supply rows,
+       the code rows
+   * - cdac
+     - B7 to B0 and DAC_RST (in, logic), VREF (in, 1.5 V), VDAC (out, code
+       times VREF/256)
+     - 25 uA budget with the divider, from VREF while switching
+     - dac_error, the code rows, model_agreement
+   * - offset_divider
+     - VREF (in), PD (in, logic), OFFN_P and OFFN_M (out, VREF and
+       VREF - LSB/2), OFFP_P and OFFP_M (out, LSB/2 and AVSS)
+     - 14.8 uA from VREF (measured)
+     - divider_taps, divider_wake, divider_wake_low_supply, window_width
+   * - bias
+     - PD (in, logic), NBIAS and PBIAS (out, gate lines of 5 uA reference
+       devices)
+     - 12 uA budget
+     - startup, the wake-up rows, powerdown_current
+   * - window_core
+     - VDAC and VHOLD (in, 0 to 1.5 V), OFFN_P to OFFP_M (in, taps), NBIAS
+       and PBIAS (in), PD and CLK (in, logic, latches shorted while CLK is
+       high), LP, LM, RP, RM (out, latch nodes near 0.45 to 0.9 V)
+     - about 202 uA (window_core notes), 260 uA budget
+     - window_width, window_rails, window_clocked, mirror_stability, the
+       code rows, active_power
+   * - output_stage
+     - INP and INM (in, a latch pair), PD (in, logic), OUT (out, logic, HL or
+       HR)
+     - 16 uA budget for both
+     - the code and wake-up rows, powerdown_current
+
 Operation
 ---------
 
@@ -70,9 +121,9 @@ clock. The comparator's latches are equalized while CLK is high, when the DAC
 and the mirrors settle, and decide in the low half. Each decision is
 registered at the next rising edge (E1 to E8).
 
-A START is taken only if PD was already low at the falling edge of CLK before
-it, so when PD falls late in a clock period the conversion starts one clock
-later. A one-shot of about 15 ns in the bias drives the comparator's bias
+A START is taken only if a falling edge of CLK has seen PD low since PD was
+last high, so when PD falls late in a clock period the conversion starts one
+clock later. A one-shot of about 15 ns in the bias drives the comparator's bias
 lines right after PD falls.
 
 .. list-table::
@@ -94,113 +145,23 @@ lines right after PD falls.
 After the eighth decision without an end, the last midpoint is returned. At
 the end D and EOC rise, BUSY falls and the sampler tracks again, so a START
 held high gives back-to-back conversions with one clock of tracking each. PD
-during a conversion aborts it, BUSY falls, EOC stays low and D keeps its last
-code. START during a conversion is ignored.
+high during a conversion, for any time however short, aborts it at once.
+PD sets a flop asynchronously, so BUSY falls as PD rises, EOC stays low and D
+keeps its last code, and the flop holds the conversion registers reset until
+a falling edge sees PD low again. START during a conversion is ignored.
 
 Performance
 -----------
 
-"Extracted" means the extracted comparator core with schematic neighbours.
-A row marked (project) is the project's own.
+The table is written by ``doc/results.py`` from the sign-off report of the CI
+run named in its first line. A row's status reads "met" when every block of
+its bench was simulated from a layout and "met on the schematic" when at least
+one was a schematic, which holds for every converter row while only the
+comparator core is drawn. Where gives the corner, point and sample of the
+worst figure.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Figure
-     - Corner
-     - Source
-   * - Conversion ends, 24 levels
-     - every conversion
-     - 24 of 24
-     - tt
-     - extracted
-   * - Code error, 24 levels
-     - within 1 LSB
-     - 1 LSB
-     - every corner
-     - extracted
-   * - Window width, 0.1 to 1.4 V, 30 samples
-     - 1.76 to 9.96 mV
-     - -2.31 to 10.31 mV, not met
-     - ss_cold at 0.1 V
-     - extracted
-   * - Window width at 0, 0.05, 1.45 and 1.5 V (project)
-     - 0.5 to 11.72 mV
-     - 5.09 to 6.37 mV
-     - every corner
-     - extracted
-   * - Clocked against static window (project)
-     - within 0.5 mV
-     - 6.21 mV, not met
-     - ss_cold, code 63
-     - extracted
-   * - Wake-up to a code within 1 LSB
-     - at most 1 us
-     - 927 ns, code within 1 LSB
-     - ff_hot, phase_ns 75
-     - extracted
-   * - Power-down current, AVDD and VREF
-     - at most 200 nA
-     - 10.7 nA (9.4 nA at 1.62 V)
-     - ff_hot
-     - extracted
-   * - Active power, AVDD and VREF
-     - at most 0.65 mW
-     - 0.397 mW
-     - tt
-     - extracted
-   * - Mirror loop phase margin
-     - at least 45 degrees
-     - 84.7 degrees
-     - ff_hot at 1.4 V
-     - extracted
-   * - Bias start-up
-     - at most 500 ns
-     - 378 ns
-     - ff_hot
-     - extracted
-   * - Model against transistors, 24 levels
-     - within 1 LSB
-     - 1 LSB
-     - tt at 0.087891 V
-     - model, extracted
-   * - DNL, INL (stretch)
-     - 0.5 and 1 LSB
-     - 0.032 and 0.037 LSB
-     - every corner
-     - model
-   * - DNL, INL under mismatch (project, stretch)
-     - 0.5 and 1 LSB
-     - 0.059 and 0.690 LSB
-     - tt, 10 samples
-     - model
-   * - DAC error at codes 1, 127, 128, 254, 255 (project)
-     - within 0.4 LSB
-     - -0.24 LSB
-     - ff_hot
-     - extracted
-   * - Hold pedestal at the decision state (project)
-     - within 0.15 LSB
-     - -0.112 LSB (0.110 LSB at 1.62 V)
-     - tt (ff_hot)
-     - extracted
-   * - Held 1.5 V after 800 ns (project)
-     - within 0.15 LSB
-     - 0.084 LSB
-     - tt
-     - extracted
-   * - Logic testbench around the model, reset test
-     - no failure, no unknown output
-     - 0 and 0
-     - none
-     - RTL
-   * - Routed control: violations, setup and hold slack, derate
-     - 0, at least 0 ns, at least 0 ns, 5 %
-     - 0, 8.04 ns, 0.236 ns, 5 %
-     - slow and fast
-     - routed block
+.. results: begin
+.. results: end
 
 The transfer curve and the DNL and INL below come from the model's 256-code
 ramp (32 levels a code) with the parameters of the CI run's linearity runs at

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second review of the plan added three cases
 (R1 to R3). The table keeps each finding, the case that fails, its severity,
-the fix, and the test or run that covers it. Figures are from schematic runs
-of ``signoff sim`` at the corner named.
+the fix, and the test or run that covers it. The failing cases are from
+schematic runs of ``signoff sim`` at the corner named. The present figure of
+every covering row is in the results table of the README, written from the
+latest CI run.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +24,11 @@ of ``signoff sim`` at the corner named.
      - Input pairs as large as the offset pairs put about 6 pF on the 3.2 pF
        MSB node, and code 127 gave 0.25 V.
      - blocker
-     - Input pairs of a few um2 (n1 1/0.5, p1 4/0.35). The bridge and the LSB
-       termination are trimmed for about 10 fF on the MSB node.
+     - Input pairs of a few um2 (n1 7/0.35, 2.5 um2, and p1 24/0.35, 8.4 um2)
+       on a DAC of 813 fF units, whose bridge and LSB termination are trimmed
+       for the drawn core's load on VDAC.
      - typ_code, code, code_mid, dac_error (cdac bench: VDAC at codes 1, 127,
-       128, 254 and 255 with window_core as load, worst error -0.10 LSB at
-       ff_hot).
+       128, 254 and 255 with the extracted window_core as load).
    * - DR2
      - Hold kickback
      - With large gates on VHOLD, 1.40625 V converted to 242.
@@ -40,14 +42,14 @@ of ``signoff sim`` at the corner named.
      - blocker
      - Low-threshold mirror diodes at high W/L, offset pairs at the rails.
      - code rows at 0, 0.005859, 1.488281, 1.494141 and 1.5 V; window_rails
-       (window at 0, 0.05, 1.45 and 1.5 V). Still open at ff_hot and 0 V,
-       where the window is 13.9 mV (listed as pending).
+       (window at 0, 0.05, 1.45 and 1.5 V, met at every corner since the
+       regulated mirror inputs of the second cut).
    * - DR4
      - Divider settling at wake-up
      - Taps at one third and two thirds of VREF settled in about 1 us.
      - blocker
      - Taps at the rails, PD switch inside the string.
-     - divider_wake (5.5 ns at tt, 8.7 ns at ss_cold), wakeup_time and
+     - divider_wake and divider_wake_low_supply, wakeup_time and
        wakeup_code at phase_ns = 98.
    * - DR5
      - Mirror speed, matching and power
@@ -80,8 +82,9 @@ of ``signoff sim`` at the corner named.
      - D without reset gave eight unknown outputs.
      - serious
      - RST_N clears every register.
-     - ``make test-logic`` (reset test prints unknown_outputs = 0). The locked
-       logic rows are not built yet.
+     - logic_reset (the reset test in Icarus, on the RTL), and the same test
+       on the mapped and the routed netlist (``make test-gates``,
+       flow_routed_logic).
    * - DR9
      - Floating LSB top plate
      - Residual charge on the LSB node gave about 1 LSB at VDAC.
@@ -143,7 +146,8 @@ of ``signoff sim`` at the corner named.
      - Worst loop 45.5 degrees at ss, 85 C, 1.62 V and 1.4 V.
      - serious
      - Gate on G3 (first cut). The second cut has no regulated copies, and
-       its flipped-follower inputs need no compensation capacitor.
+       its flipped-follower inputs need no compensation capacitor. The n2
+       inputs' follower current was raised for 1.62 V and 85 C (DR20).
      - mirror_stability at 0.1, 0.75 and 1.4 V, and the stability bench at
        the crossings.
    * - DR13
@@ -197,8 +201,9 @@ of ``signoff sim`` at the corner named.
      - Speed and power of the second cut
      - 409 uA and 0.74 mW at 20 uA tails.
      - serious
-     - 13 uA tails, window_core at 198 uA at tt.
-     - active_power (0.362 mW at tt) and window_clocked.
+     - 13 uA tails, window_core at 198 uA at tt (branch table in the
+       window_core notes).
+     - active_power and window_clocked.
 
 Repairs after the review of the first cut
 -----------------------------------------
@@ -249,3 +254,119 @@ Repairs after the review of the first cut
        the CI took 22:19 and 144 core-minutes with the model's block runs
        and the flow added.
      - The README, ``.ci/run``, and the CI time in the closing note.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The landed design (drawn comparator core, model, flow, datasheet) was read
+and run by reviewers who had the specification, the plan and the project.
+The failing cases are from their runs. DR20 to DR24 and DR27 were repaired
+with the covering test or run named. DR25 and DR26 belong to the next cut of
+the comparator and to the drawn DAC, and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 8 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - The loop-gain bench reads 30 to 40 degrees high
+     - Voltage injection at the RLOOP strip, with gate capacitance of
+       similar size on both sides, levels off near 0 dB at high frequency.
+       Double injection on the schematic core gave 58.3 to 61.1 degrees for
+       the n2 loops at the three corners (the bench read 95 to 100) and
+       36.6 degrees at ff, 85 C, 1.62 V and 0.1 V.
+     - serious
+     - Middlebrook's double injection at the RLOOP strip (window_core notes,
+       Mirror loops). The n2 inputs' follower runs 3 uA, which moves the pole
+       at the n2 pair's drain above the loop's unity gain.
+     - The stability bench's measurement tests (a stand-in loop with 1 pF on
+       each side of the strip, where a series source alone reads 19 to 22
+       degrees high); mirror_stability at every corner;
+       mirror_stability_low_supply at ff, 85 C, 1.62 V; the stability bench
+       at the twelve crossings (window_core notes).
+   * - DR21
+     - A short PD pulse in a conversion gives a wrong code with EOC
+     - PD high only between two rising edges collapses the bias and clamps
+       the latches. HL = HR = 0 is taken as a decision and the conversion
+       ends normally.
+     - serious
+     - PD sets a flop asynchronously, and the flop holds the conversion
+       registers reset until a falling edge of CLK sees PD low.
+     - The control testbench's PD pulses (20 ns in a low half before the
+       first, fourth and last decision, and one in a high half) on the RTL
+       (logic_bench), the mapped netlist (``make test-gates``) and the routed
+       netlist (flow_routed_logic); pd_abort, one conversion on transistors
+       at tt.
+   * - DR22
+     - Wake-up checked only where it is easy
+     - No wake-up run at the crossings. The divider bench woke the divider
+       alone, with the core biased from ideal sources. The model's wake-up
+       time was taken at 50 mV of overdrive.
+     - serious
+     - The crossings target runs the wakeup bench at 0, 0.744141 and
+       1.494141 V and phase_ns 2, 50 and 98. The divider bench wakes the
+       bias, the core and the divider with one PD. The model's wake-up time
+       is taken at LSB/2 of overdrive.
+     - ``make crossings`` (crossings notes); divider_wake and
+       divider_wake_low_supply, which now miss (the taps take 600 to
+       1050 ns with the core waking, listed in the pending list with the
+       cause); the model's wake_ns from the convert bench's block runs. At
+       ss_cold it is 141 ns at LSB/2, more than the 100 ns that the wake-up
+       rule leaves before the first decision. No bench runs the model
+       through a wake-up yet, so this is not covered.
+   * - DR23
+     - The start-up branch may stay on
+     - XSW2's gate sits at NBIAS, 1 to 1.4 V below its source, and the
+       startup row judges settling, not the branch's final current.
+     - minor
+     - The startup bench prints the settled current of the start-up device
+       XMS and of the XSW2 and XSD leg. XSW2 stays on, but XSD holds SU near
+       AVSS, so XMS is off. No device changed.
+     - startup_off at every corner (XMS within 25 nA), and the startup
+       bench at the twelve crossings (crossings notes).
+   * - DR24
+     - The main job succeeds without running
+     - ``make convert`` piped through grep, so it exited 0 on any failure,
+       and it did not build the layout. VIN = -0.1 gave code 0 with a code
+       error of 17, VIN = 2.0 gave 255 silently.
+     - serious
+     - The target builds the layout, the model and the co-simulation,
+       keeps the sign-off's status, and refuses a VIN that is not a number
+       or lies outside 0 to 1.5 V before any simulation.
+     - ``make test-convert-vin`` in ``make test``: VIN of abc, -0.1 and 2.0
+       stop with the VIN message and start no simulation.
+   * - DR25
+     - The window's out-of-reach argument scales only the present
+       allocation
+     - All six recorded width attempts scale area, current or timing. The
+       followers' floors carry about 60 % of the variance at ss_cold and
+       0.1 V, and G halves there while the n tail idles.
+     - serious
+     - Structural attempts (floors out of the latch paths, constant-G
+       steering, wider pairs, latch ratio) before the row may stand as out
+       of reach.
+     - Not covered yet. window_width with 30 samples and the sensitivity
+       deck will judge each attempt.
+   * - DR26
+     - Substrate injection at the 127 to 128 step
+     - Plate 7 is pushed about 0.6 V below AVSS and forward-biases XN7's
+       drain junction, which SPICE does not show.
+     - minor
+     - Plate drivers in their own guard ring, break-before-make order.
+     - Not covered yet. It needs the drawn DAC.
+   * - DR27
+     - Hand-typed result tables drift
+     - The README quoted an older commit than the one it described, and
+       pending rows and notes carried figures of older runs.
+     - minor
+     - The README's and the datasheet's result tables are written by
+       ``doc/results.py`` from the sign-off report of a CI run, with its
+       commit and day.
+     - ``python3 doc/results.py --self-test`` in ``make test`` (a run
+       folder in ``tests/cases/results`` and three broken copies of it).

@@ -237,8 +237,8 @@ At tt and 0.1 V the terms add to 5.23 mV squared, against 1.44 for a sigma of
 n1 copies carrying only the follower floor 0.85) set to zero, the rest still
 gives 1.13 mV (1.28 at ss_cold). Each of those three would need a quarter of
 its sigma, which is 16 times the area and, at a fixed time constant, 16 times
-the current. The remaining power margin (0.362 of 0.65 mW at tt) buys about
-1.5 mV. The row stays open with its best figure, and the contribution table
+the current. The remaining power margin (0.397 of 0.65 mW at tt, extracted core, CI run
+of commit acbd1b4) buys about 1.5 mV. The row stays open with its best figure, and the contribution table
 is in the window_core notes.
 
 Clocked window after a large step
@@ -399,3 +399,195 @@ crossing times, so the mirrors' lag cancels. Over the three corners at 0.1,
 0.75 and 1.4 V, nominal and three mismatch samples each, it agreed with the DC
 sweep within 4 uV in width and 6 uV in midpoint, at about 2 s a run. A test
 case with a 100 ns lag in the stand-in window checks the cancellation.
+
+PD pulse between two rising edges did not abort
+-----------------------------------------------
+
+The control read PD only at rising edges of CLK. A 20 ns PD pulse inside one
+half of CLK, before the first, the fourth and the last decision and once in a
+high half, gave 44 failures in the control testbench with the earlier control
+(10 or 11 in each case). BUSY stayed high after the pulse, and the conversion
+ended with EOC and a code decided while the bias was down and the latches
+clamped (codes 126 and 174 where D should have kept 21 and 24).
+
+Cause: PD was sampled only by rising-edge registers, so a pulse that no edge
+saw left no trace.
+
+Fix: PD sets a flop asynchronously, and the flop holds the conversion
+registers in reset until a falling edge sees PD low. The testbench gives 0
+failures on the RTL, the mapped netlist and the routed netlist, and the
+pd_abort deck (one conversion with the pulse before the fourth decision, tt,
+extracted core) gives ``eoc_after_pulse = 0`` and code 127 for the conversion
+after the pulse. The control grew from 183 to 210 cells.
+
+Mirror loop margins read high
+-----------------------------
+
+The stability bench broke each regulated mirror loop at its RLOOP strip with
+a series source alone (a closed AC run minus a run with the strip raised to
+1 TOhm in AC). It gave 87.0 to 102.1 degrees on the extracted core at tt and
+0.75 V, and mirror_stability was recorded as met with 84.7 degrees at worst
+(CI run of commit acbd1b4). Both sides of the strip are gate capacitance of
+similar size, so the reading levels off near C_sense/C_G at high frequency and
+the margin reads 30 to 40 degrees high. On a stand-in loop with 1 pF on each
+side of the strip the old bench reads 71.6 and 58.0 degrees where the loop has
+52.6 and 36.0.
+
+Fix: Middlebrook's double injection at the strip (window_core notes, Mirror
+loops). On the same extracted core at tt the margins are 52.8 to 76.7 degrees
+before the n2 compensation below.
+
+n2 mirror loops below 45 degrees at 1.62 V and 85 C
+---------------------------------------------------
+
+With double injection the n2 loops (xin2a, xin2b) of the extracted core had
+31.0 and 31.3 degrees at ff, 85 C, 1.62 V and 0.1 V, and 43.5 to 45.0 degrees
+at 0.75 and 1.4 V. At the crossings they had 30.0 (fs_hot), 31.5
+(ss_hot_low_rc), 31.0 (ff_hot_low), 34.1 (ss_hot_low), 35.9 (sf_hot) and 37.6
+degrees (ff_hot_high_rc).
+
+Cause: at 1.62 V and 85 C the n2 pair has its gates at 1.5 V and its sources
+near 1.16 V, while the n2 input holds the drains at 1.163 V, so the pair has a
+few mV across it. Its channel then loads D, and the pole at D (1 uA in the
+follower) comes down near 1 MHz, at the loop's unity gain.
+
+Tried on a copy of the extracted netlist at ff, 85 C, 1.62 V and 0.1 V:
+
+- 1, 2 and 3 pF on each G: 44.7, 53.8 and 60.2 degrees.
+- A pfet capacitor of 20 by 12 um: 47.5 degrees.
+- A Miller capacitor of 1 pF from G to D: 45.4 degrees.
+- 1 pF with 30 kOhm from G to AVDD: 49.4 degrees.
+- Twice the follower current: 39.9 degrees.
+- Three times the current with XC three times wider: 34.6 degrees, because D
+  rises and the pair is left with even less voltage.
+
+Fix: the n2 inputs' XB runs 3 uA (W of 6 um) with XC unchanged. Every loop
+now has 57.5 degrees or more at the three corners, at ff, 85 C, 1.62 V (row
+mirror_stability_low_supply) and at the twelve crossings. Its cost in power,
+clocked window and width is in the window_core notes. The pair's lack of
+headroom at 1.62 V stays, set by the offset taps near VREF and the reference
+VCP.
+
+Divider wake-up with the core waking
+------------------------------------
+
+The divider bench now feeds the core from the bias cell, and PD wakes the
+bias, the core and the divider together. The taps then stay outside 1 % of
+LSB/2 for far longer than 20 ns (``signoff sim signoff/ennbisect.toml divider
+--corner C -j 2``, schematic divider and bias, extracted core with the slow
+p-type inputs' XB at 3 uA, 2 us run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - divider_wake (ns)
+     - at 1.62 V (ns)
+     - divider_taps (mV)
+   * - tt
+     - 716.3
+     - 1048.4
+     - 2.9255
+   * - ss_cold
+     - 1052.1
+     - 1052.1
+     - 2.9248
+   * - ff_hot
+     - 613.0
+     - 1038.2
+     - 2.9252
+
+divider_wake_low_supply is the ff_hot figure at 1.62 V. With the previous
+core (XB at 1 uA) the same runs gave 766.5, 1157.7 and 644.0 ns, and 1005.5 ns
+at ff_hot and 1.62 V. divider_taps is met once the final taps are taken after
+1.8 us. With the bench's old 400 ns run it read 2.775 mV at ff_hot, and the p
+difference -2.12 mV.
+
+In power-down the p taps rest at AVSS while the p2 tail TP2 floats near
+1.77 V (ff_hot), so the p offset pair (2600 um2 a side) holds an inverted
+channel of tens of pC. After PD falls, TP2 and the pair's drains slew down
+for about 600 ns, and the pair's gates draw tens of uA from OFFP_P, which
+hangs from OFFP_M through the 200 Ohm end segment. The p difference reads down
+to -6.7 mV against 2.925 mV, and the n difference up to 8.2 mV while the n
+tail settles (about 345 ns at ff_hot). The relative tap error is the kick
+current over the string current, so 1 % with the 14.6 uA string needs the
+kick below about 150 nA. No end segment or capacitor within the divider's
+VREF budget gets there, so cells/offset_divider.spice is unchanged.
+
+Two trials on the run decks of the ff_hot run (extracted core with XB at
+1 uA):
+
+- An ideal switch holding TP2 at AVSS in power-down: 449 ns at 1.98 V (n
+  taps 337 ns, p taps 449 ns) and 831 ns at 1.62 V. The rest is the core's
+  own settling after the wake-up boost.
+- CLK running at 10 MHz, as in a conversion: the n taps are kicked past 1 %
+  every clock period and never settle within 2 us, and the p taps take
+  815 ns.
+
+Next step: the core must keep its offset pairs' tails and drains near their
+operating levels in power-down (a clamp of TP2 to AVSS and of TN2 to AVDD
+with PD, or a tail that stays in regulation), which is a change to the drawn
+window_core. Until then divider_wake and divider_wake_low_supply stand in the pending list.
+
+Start-up after the slow p-type inputs' XB went to 3 uA
+-------------------------------------------------------
+
+The comparator's slow p-type mirror inputs (input_p_slow) now bias their
+amplifier with XB at W 6 instead of 2 (3 uA instead of 1 uA), which adds
+about 0.7 pF of gate on NBIAS. The bias then settles after PD falls far more
+slowly (startup bench, ``signoff sim signoff/ennbisect.toml startup --corner
+C -j 1``, extracted core, schematic bias and output stages):
+
+- tt: 364.6 ns with the previous core, 513.0 ns with the new one.
+- ss_cold: 373.1 ns, then 532.1 ns.
+- ff_hot: 378.2 ns, then 511.8 ns.
+
+At the crossings (``make -j 2 crossings CROSSING_BENCHES=startup JOBS=1``,
+new core) the startup row missed at seven of twelve, all at 1.62 V:
+ff_hot_low 511.3 ns, ss_hot_low 626.6 ns, ff_cold_high_rc 567.2 ns,
+ff_hot_high_rc 657.8 ns, sf_cold 510.1 ns, sf_hot 608.6 ns and fs_hot
+528.9 ns. Each time the late figure is the bias after PD. The start-up device
+probes that the bench now has do not change the figure (655.8 ns with and
+without them on the ff_hot_high_rc deck).
+
+After the boost NBIAS stands near 1.2 V against its final 0.7 V (probe current
+2.4 times its final value 200 ns after PD), and the constant-gm loop returns
+with a time constant of about 160 ns. Trials on the ff_hot_high_rc deck, the
+startup bench only, wake-up not checked:
+
+- XDC 18 fF instead of 32 fF: 635.2 ns.
+- XKN 162 fF instead of 340 fF: 583.8 ns. With XKN at 8 fF: 519.2 ns.
+- XBN W 1.5 instead of 3: 623.0 ns.
+- XKN at 8 fF and XKR 128 fF: 506.5 ns.
+- XKN at 8 fF and XBN W 1.5: 497.6 ns, without margin.
+
+The last trial on the other decks of the same runs gave 379.8 ns at tt, 396.7 ns at ff_hot,
+336.9 ns at ss_cold and 143 to 455 ns at the other eleven crossings
+(ss_hot_low the slowest), and the wakeup decks at ss_cold with PD falling at
+98 ns still gave codes 0 and 255 at 0 and 1.494141 V (904.1 and 904.2 ns).
+It was not taken into the cell: the other wakeup points and the wake-up
+at the crossings were not run with it, and 2.4 ns of margin at
+ff_hot_high_rc is too little.
+
+Next step: a boost that stops near the final NBIAS level instead of driving
+it to 1.2 V, or a faster return of the loop near its operating point, checked
+against the wakeup rows at ss_cold and the startup bench at the twelve
+crossings. The other route is to keep the extra XB current off NBIAS. The
+bias cell is unchanged apart from its start-up comments.
+
+Start-up past 500 ns with the n2 follower bias at 3 uA
+------------------------------------------------------
+
+The first compensation of the n2 loops (above) widened XB of the n2 inputs to
+W 6 and L 10 for 3 uA. That added about 0.7 pF of gate on NBIAS, and the
+startup bench then gave 513.0 ns (tt), 532.1 ns (ss_cold) and 511.8 ns
+(ff_hot) against 364.6, 373.1 and 378.2 ns before, and 510 to 658 ns at seven
+of the twelve crossings, all at 1.62 V (extracted core). After the wake-up
+boost NBIAS stood near 1.2 V against its final 0.7 V, and the constant-gm loop
+returned with a time constant of about 160 ns.
+
+Fix: XB of the n2 inputs is W 3 and L 5, as in the fast inputs. It carries the
+same 3 uA with a quarter of the gate, less than the 1 uA device of W 2 and
+L 10 had. The startup bench gives 361.8 ns (tt), 381.6 ns (ss_cold) and
+358.9 ns (ff_hot), and the n2 loops keep 58.8 degrees at ff, 85 C, 1.62 V
+(extracted core).

@@ -62,9 +62,11 @@ gate sits at a replica reference (VCN or VCP). XC holds the pair drain D one
 Vgs from the reference, near 0.2 V for the p pairs and near 0.4 V below AVDD
 for the n pairs. The follower bias XB also flows through XM and reaches every
 copy as a floor. The fast inputs (n1, p1) take 3 uA so that G follows a DAC
-step. The slow inputs (n2, p2) take 1 uA, because their bias error reaches
-both latches with opposite signs and counts in the width. Each loop closes
-through RLOOP, a short metal-1 strip that the stability bench opens in AC.
+step. The slow p2 inputs take 1 uA, because their bias error reaches both latches
+with opposite signs and counts in the width. The slow n2 inputs take 3 uA,
+which their loop needs at 1.62 V and 85 C (see Mirror loops). Each loop closes
+through RLOOP, a short metal-1 strip where the stability bench injects its
+test signals.
 
 Branch currents
 ---------------
@@ -103,7 +105,8 @@ latch diode          7.0          4.8         596
 ===================  ===========  ==========  ==========
 
 The core draws 198 uA from AVDD at tt with both inputs at 0.75 V (operating
-point with the core on its own supply), against a budget of 260 uA. The power
+point with the core on its own supply), against a budget of 260 uA. The n2
+inputs' follower bias has since grown from 1 to 3 uA each, which adds 4 uA. The power
 bench gave 0.362 mW of AVDD and VREF power for back-to-back conversions at
 tt with the 400 fF DAC unit (schematic), and the CI run of commit f7ecbf9
 gives 0.397 mW with the 813 fF unit and the drawn core (extracted), against
@@ -231,38 +234,300 @@ decision was taken. The latches therefore keep L of 7.5.
 Mirror loops
 ------------
 
-Each of the eight regulated inputs is a loop. The stability bench breaks each
-loop in turn, with the latches shorted at their trip point, and prints the
-phase margin and the DC loop gain of every loop at 0.1, 0.75 and 1.4 V
-(``signoff sim signoff/ennbisect.toml stability --corner C``). The table is
-from the schematic core, when each loop was broken by an ideal 0 V source
-(VLOOP). The bench now opens the RLOOP strip in a second AC run, which gave the
-same figures within 0.001 dB and 0.001 degrees on the schematic. With the drawn
-core the CI run of commit f7ecbf9 gives 86.3 to 107.0 degrees at tt, 88.1 to
-114.6 at ss_cold and 84.7 to 106.7 at ff_hot (extracted).
+Each of the eight regulated inputs is a loop that closes through RLOOP, a
+0.4 by 0.8 um metal-1 strip from the amplifier output G to the input device's
+gate (SENSE). The stability bench breaks every loop at that strip, with the
+latches shorted at their trip point, and prints the DC loop gain and the phase
+margin of each loop at 0.1, 0.75 and 1.4 V
+(``signoff sim signoff/ennbisect.toml stability --corner C``).
 
-.. list-table::
+Both sides of the strip are gate capacitance of similar size: XM's gate on
+SENSE and the copies' gates on G. A 0 V source alone in the strip is exact
+only when the driven side has a much higher impedance than the driving side.
+Here its reading levels off near C_sense/C_G at high frequency, and the
+margins read 30 to 40 degrees high. The figures of 84.7 to 117.6 degrees that
+we had recorded earlier came from that method.
+
+The bench therefore uses Middlebrook's double injection on the closed loop's
+operating point:
+
+- The strip's SENSE end is moved to a new node. A 0 V source (VINJ) runs from
+  that node to SENSE, and a current source (IINJ) feeds that node. Neither has
+  a DC value.
+- With VINJ driving, Tv = -v(break)/v(SENSE).
+- With IINJ driving 1 A, the current through VINJ goes on into the gate and
+  the rest returns through the strip, so Ti = (1 - i(VINJ))/i(VINJ).
+- T = (Tv Ti - 1)/(Tv + Ti + 2), which does not depend on the impedances on
+  either side of the break.
+
+In the schematic every input subcircuit gets its own pair of sources. The
+extracted netlist is flat and renumbers its devices, so there the strip is
+found by its two nets. A loop whose strip is missing stops the bench. The
+measurement's tests hold a stand-in loop with 1 pF on each side of the strip
+and a known loop gain. There the series source alone reads 71.6 and 58.0
+degrees for loops of 52.6 and 36.0 degrees, and the bench reads 52.6 and 36.0.
+
+Before compensation the n2 loops had 31.0 degrees at ff, 85 C, 1.62 V and
+0.1 V on the extracted core. At that supply the n2 pair's gates sit at 1.5 V
+and its sources near 1.16 V, while the n2 input holds the drains at 1.163 V.
+The pair is then left with a few mV across it, its channel loads D, and the
+pole at D comes down to the loop's unity gain. The n2 inputs' regulating
+amplifier now runs 3 uA (XB of input_p_slow, W of 6 um), which moves that
+pole about three times higher. XC stays 4 um wide, because a wider XC raises D
+and leaves the pair with even less voltage. On the schematic core the n2 loops
+then have 68.1 degrees at 0.1 V and 65.0 at 1.4 V at ff, 85 C, 1.62 V, where
+they had 36.6 and 45.0.
+
+The table gives the lowest margin of each loop over the three common-mode
+voltages, extracted core with schematic neighbours, from
+``signoff sim signoff/ennbisect.toml stability`` at each corner. Every figure
+in this section comes from ``signoff sim`` runs of the working tree before
+its commit.
+
+.. list-table:: Phase margin, degrees (extracted core)
    :header-rows: 1
 
    * - Corner
-     - Phase margin, deg
+     - xin1a
+     - xin1b
+     - xin2a
+     - xin2b
+     - xip1a
+     - xip1b
+     - xip2a
+     - xip2b
      - DC loop gain, dB
    * - tt
-     - 88.1 to 112.2
-     - 50.1 to 74.1
+     - 72.9
+     - 72.5
+     - 63.9
+     - 62.7
+     - 69.2
+     - 67.3
+     - 61.9
+     - 60.9
+     - 50.2 to 69.6
    * - ss_cold
-     - 85.1 to 117.6
-     - 35.0 to 74.0
+     - 74.8
+     - 74.4
+     - 67.2
+     - 65.9
+     - 67.1
+     - 65.3
+     - 61.4
+     - 60.4
+     - 35.6 to 69.3
    * - ff_hot
-     - 90.5 to 111.7
-     - 51.7 to 70.2
+     - 71.9
+     - 71.4
+     - 62.7
+     - 61.4
+     - 70.8
+     - 69.0
+     - 63.6
+     - 62.9
+     - 51.7 to 67.9
+   * - ff_hot at 1.62 V
+     - 72.0
+     - 71.6
+     - 62.3
+     - 61.3
+     - 71.1
+     - 69.3
+     - 63.7
+     - 62.9
+     - 43.9 to 67.6
 
-The loops are close to single-pole, with unity gain between 2.5 and 39 MHz.
-At 0.1 V the n1 inputs idle on their follower bias, and their loop gain shows
-a peak near 150 kHz with a whole turn of phase. There the impedance behind G
-is not small against the XM gate, so the loop gain from the broken loop is
-approximate, and the bench takes the phase at unity modulo 360
-degrees.
+The p-type inputs of the n1 currents have the most margin and the n-type
+inputs of the p2 currents the least, near 60 degrees at every corner. At tt
+and 0.1 V unity gain lies between 3.4 MHz (p2) and 23 MHz (p1). The whole
+turn of phase near 150 kHz that the series-source method showed for the n1
+loops at 0.1 V does not appear with double injection at tt (phase at unity
+-103 degrees).
+
+The extra 2 uA of each n2 amplifier flows on through XM into the latch
+copies as common current. The tables give its cost on the extracted core,
+from ``signoff sim`` with ``--samples 0`` before and after the change.
+
+.. list-table:: Clocked against static thresholds, mV (window_clocked)
+   :header-rows: 1
+
+   * - Corner
+     - Code 191
+     - Code 63
+     - Code 247
+   * - tt
+     - 0.52 to 0.45
+     - 4.24 to 5.82
+     - 0.68 to 0.81
+   * - ss_cold
+     - 1.27 to 1.61
+     - 6.21 to 5.75
+     - 2.42 to 2.91
+   * - ff_hot
+     - 0.55 to 0.48
+     - 2.93 to 4.29
+     - 0.50 to 0.43
+
+.. list-table:: Static window width, mV (window)
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 V
+     - 0.75 V
+     - 1.4 V
+   * - tt
+     - 5.54 to 5.54
+     - 5.81 to 5.88
+     - 5.63 to 5.72
+   * - ss_cold
+     - 5.09 to 5.09
+     - 5.71 to 5.80
+     - 5.97 to 6.15
+   * - ff_hot
+     - 5.94 to 5.94
+     - 6.00 to 6.05
+     - 5.83 to 5.89
+
+Active power at tt rises from 0.397 to 0.421 mW (power bench). Under
+mismatch at tt (30 samples, seven common-mode voltages) the width ranges from
+-0.49 to 8.74 mV with 12 of 210 outside the specification's limits, against
+0.16 to 8.16 mV and 8 outside before. The drawn core keeps its area of
+50729 um2, and its width at 0.75 V is 5.80 to 6.06 mV
+(``signoff run signoff/window_core.toml``, SIGNOFF PASS).
+
+The worst clocked figure falls from 6.21 to 5.82 mV, but code 63 at tt and
+ff_hot moves 1.4 to 1.6 mV further from the static window. We also tried a
+2.5 pF MOS capacitor on each n2 G (a pfet of 40 by 12 um, gate on G) in place
+of the current. It gave 58.0 degrees at ff, 85 C, 1.62 V and 0.1 V and 56.0
+at fs, 85 C, 1.62 V, and 4.86 mV at tt and 6.80 mV at ss_cold for code 63.
+It leaves the static window as it was, which the current does not.
+
+At the crossings of the supply, temperature and passive ranges
+(``signoff sim crossings/crossings.toml stability --corner NAME --samples 0``)
+every loop keeps 57.5 degrees or more. Before the change the n2 loops had 30.0
+to 37.6 degrees at the six crossings at 85 C and 1.62 V.
+
+.. list-table:: Lowest phase margin at each crossing, degrees (extracted core)
+   :header-rows: 1
+
+   * - Crossing
+     - xin1a
+     - xin1b
+     - xin2a
+     - xin2b
+     - xip1a
+     - xip1b
+     - xip2a
+     - xip2b
+   * - ff_hot_low
+     - 72.0
+     - 71.6
+     - 62.3
+     - 61.3
+     - 71.1
+     - 69.3
+     - 63.7
+     - 62.9
+   * - ss_hot_low
+     - 73.0
+     - 72.6
+     - 63.4
+     - 62.1
+     - 70.2
+     - 68.4
+     - 62.0
+     - 61.1
+   * - ff_cold_high
+     - 73.0
+     - 72.6
+     - 64.8
+     - 63.6
+     - 67.7
+     - 66.0
+     - 62.1
+     - 61.1
+   * - ss_cold_high
+     - 74.4
+     - 74.0
+     - 65.2
+     - 64.1
+     - 66.9
+     - 65.1
+     - 61.1
+     - 59.9
+   * - ss_cold_low_rc
+     - 77.7
+     - 77.3
+     - 69.6
+     - 68.8
+     - 70.2
+     - 68.6
+     - 63.2
+     - 62.4
+   * - ss_hot_low_rc
+     - 75.6
+     - 75.2
+     - 58.5
+     - 57.5
+     - 73.9
+     - 72.1
+     - 64.6
+     - 64.0
+   * - ff_cold_high_rc
+     - 73.2
+     - 72.8
+     - 65.7
+     - 64.5
+     - 66.2
+     - 64.3
+     - 61.1
+     - 60.0
+   * - ff_hot_high_rc
+     - 71.8
+     - 71.4
+     - 62.5
+     - 61.2
+     - 68.8
+     - 67.0
+     - 61.8
+     - 60.9
+   * - sf_cold
+     - 75.2
+     - 74.8
+     - 67.9
+     - 66.7
+     - 67.7
+     - 65.9
+     - 62.6
+     - 61.7
+   * - sf_hot
+     - 73.4
+     - 73.0
+     - 64.3
+     - 63.0
+     - 71.1
+     - 69.2
+     - 64.1
+     - 63.6
+   * - fs_cold
+     - 72.2
+     - 71.8
+     - 66.4
+     - 64.9
+     - 67.8
+     - 66.0
+     - 61.7
+     - 60.6
+   * - fs_hot
+     - 71.3
+     - 70.8
+     - 61.6
+     - 60.3
+     - 70.4
+     - 68.7
+     - 62.2
+     - 61.2
 
 Window under mismatch
 ---------------------
@@ -478,8 +743,8 @@ n devices below, in six columns:
 
 Matched nets run on neighbouring tracks of one length, and VHOLD has an empty
 track on each side. Each mirror loop closes through a 0.4 by 0.8 um metal-1
-strip (RLOOP), which the stability bench opens in AC. In the extracted
-netlist the strip is found by its two nets.
+strip (RLOOP), where the stability bench injects its test signals. In the
+extracted netlist the strip is found by its two nets.
 
 .. list-table:: Drawn core (``signoff run signoff/window_core.toml``, extracted)
    :header-rows: 1

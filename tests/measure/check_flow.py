@@ -43,6 +43,12 @@ def refuses(function, *args):
 
 
 # KNOWN ANSWERS
+# The excerpts in tests/cases/flow_* were cut from the project's own flow runs
+# of the control (the detailed-route log 5_2_route.log and its DRC report, the
+# timer's setup and hold reports and SDC as flow/run_flow.py writes them, and
+# the routed testbench log), then shortened and edited to the values each case
+# needs: leftover route violations, a stopped route, a negative setup slack
+# and testbench failures. None is an unedited report.
 def cases():
     clean = case("flow_route_clean.log")
     dirty = case("flow_route_dirty.log")

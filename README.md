@@ -23,77 +23,41 @@ and never more than eight.
  CLK START RST_N PD --> [ennbisect_control (SystemVerilog)] --> SAMPLE DAC_RST B[7:0] D[7:0] EOC BUSY
 ```
 
+## Running it
+
+One conversion at the typical corner on transistors, with the model's code
+beside it (builds the layout, the model and the co-simulation first):
+
+    make convert VIN=0.75
+
+The tests (the control around the model in Icarus, the mapped netlist, the
+d_cosim hook-up, the model, the flow's report parsers, the benches' own
+measurements and this page's table generator):
+
+    make test
+
 ## Results
 
-The comparator core (window_core) is drawn, and every transistor figure below
-is from runs of `signoff` (configuration `signoff/ennbisect.toml`) with
-window_core as its extracted netlist and the other analog blocks as
-schematics, with the control RTL running in ngspice through d_cosim. The
-real-number model takes its parameters from block runs at the same corner and
-sample. Rows that are not met are listed in `signoff/pending` with their best
-figure.
+The table is written by `doc/results.py` from the sign-off report of a CI run
+(`.ci/run` on a clean clone), and the line above it names the commit and the
+day. "met" means that every block of the row's bench was simulated from a
+layout, "met on the schematic" that at least one was a schematic. The
+comparator core (window_core) is drawn and extracted; the sampler, the DAC,
+the divider, the bias and the output stages are still schematics, and the
+control runs as RTL through d_cosim. Rows that are not met stand in
+`signoff/pending` with their best figure. The model and linearity rows come
+from the real-number model, whose parameters are taken from block runs at
+the same corner and sample.
 
-All figures are from the CI run of commit acbd1b4 on 2026-12-25 (`.ci/run` on
-a clean clone with an empty HOME, signoff 1.6c), worst case over the corners
-tt, ss_cold and ff_hot unless a corner is named. "Extracted" means the
-extracted comparator core with schematic neighbours.
+<!-- results: begin -->
+<!-- results: end -->
 
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| typ_ends | every conversion ends, tt | 24 of 24 | extracted | met |
-| typ_code | within 1 LSB, tt | 1 LSB | extracted | met |
-| code | within 1 LSB, every corner | 1 LSB | extracted | met |
-| code_mid (project) | codes 120 to 126 within 1 LSB | 0 LSB | extracted | met |
-| code_top_low_supply (project) | within 1 LSB, ff_hot at 1.62 V | 0 LSB | extracted | met |
-| window_width | 1.76 to 9.96 mV, 30 samples | -2.31 to 10.31 mV (30 of 630 outside) | extracted | not met |
-| window_rails (project) | 0.5 to 11.72 mV at 0, 0.05, 1.45, 1.5 V | 5.09 to 6.37 mV | extracted | met |
-| window_clocked (project) | within 0.5 mV of the static window | 6.21 mV (ss_cold, code 63) | extracted | not met |
-| wakeup_time | at most 1000 ns | 904.3 ns | extracted | met |
-| wakeup_code | within 1 LSB | 1 LSB | extracted | met |
-| wakeup_mid (project) | within 1 LSB | 1 LSB | extracted | met |
-| wakeup_phase, wakeup_phase_time (project) | 1 LSB and 1000 ns, phase_ns 2 to 98 | 1 LSB, 927.3 ns | extracted | met |
-| powerdown_current | at most 200 nA, ff_hot | 10.7 nA | extracted | met |
-| powerdown_low_supply (project) | at most 200 nA, ff_hot at 1.62 V | 9.4 nA | extracted | met |
-| active_power | at most 0.65 mW, tt | 0.397 mW | extracted | met |
-| mirror_stability | at least 45 degrees | 84.7 degrees (ff_hot, 1.4 V) | extracted | met |
-| startup | at most 500 ns | 378.2 ns (ff_hot) | extracted | met |
-| model_agreement | within 1 LSB, 24 levels, every corner | 1 LSB | model against extracted | met |
-| dnl, inl (stretch) | 0.5 and 1 LSB | 0.032 and 0.037 LSB | model | met |
-| dnl_mismatch, inl_mismatch (project, stretch) | 0.5 and 1 LSB, 10 samples, tt | 0.059 and 0.690 LSB | model | met |
-| logic_bench | 0 failures | 0 (mean 7.035 decisions) | RTL around the model | met |
-| logic_reset | 0 unknown outputs | 0 | RTL | met |
-| flow_violations | no route violation | 0 | routed block | met |
-| flow_setup | no negative slack, slow and fast, 5 % derate | 8.04 ns (slow) | routed block | met |
-| flow_hold | no negative slack, slow and fast, 5 % derate | 0.236 ns (fast) | routed block | met |
-| flow_derate | at least 5 % | 5 % | routed block | met |
-| flow_routed_logic (project) | 0 failures | 0 | routed netlist | met |
-| dac_error (project) | within 0.4 LSB | -0.24 LSB (ff_hot) | extracted | met |
-| hold_pedestal (project) | within 0.15 LSB | -0.112 LSB (tt) | extracted | met |
-| hold_pedestal_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | 0.110 LSB | extracted | met |
-| hold_fullscale (project) | within 0.15 LSB | 0.084 LSB (tt) | extracted | met |
-| hold_fullscale_low_supply (project) | within 0.15 LSB, ff_hot at 1.62 V | -0.014 LSB | extracted | met |
-| hold_acquire (project) | within 0.25 LSB | 0.002 LSB | extracted | met |
-| divider_taps (project) | 2.915 to 2.944 mV | 2.925 mV | extracted | met |
-| divider_wake, divider_wake_low_supply (project) | at most 20 ns | 5.0 ns, 3.6 ns | extracted | met |
-
-The three planted faults were caught: the offset copy swapped (window_rails),
-the full-scale rule off by one (logic_bench, 32 failures) and the LSB
-termination drawn as a plain unit (dac_error, -1.05 LSB, which also moves the
-model's DNL from 0.03 to 0.73 LSB at tt). The drawn core alone
-(`signoff/window_core.toml`) passes DRC and LVS (142 devices, 16 ports),
-measures 50729 um2, and gives a systematic width of 5.71 to 6.01 mV at 0.75 V
-(extracted, SIGNOFF PASS). The crossings of the supply, temperature and
-passive ranges are in the crossings notes.
-
-A conversion is the costliest run. One convert run at tt takes about 34 s of
-one core: 15 s for the transistor conversion (ngspice with the Icarus
-co-simulator, which adds no measurable CPU of its own here, 30.5 s of CPU for
-30.9 s of wall time for two conversions) and about 20 s for the block runs
-that feed the model. A window point takes about 2 s. The whole CI on a clean
-clone took 22:19 wall and 8387 s user plus 272 s system, 144 core-minutes,
-with seven sign-off jobs on eight cores (the plan allows 180). Earlier runs
-took 182 core-minutes, when the window bench swept VHOLD in DC (see the
-failure notes).
+Three planted faults in the converter must each turn a row from met to
+missed: the offset copy swapped (window_rails), the full-scale rule off by
+one (logic_bench) and the LSB termination drawn as a plain unit (dac_error,
+which also moves the model's DNL). One layout fault (a pair unit swapped) must
+fail LVS of the drawn core alone (`signoff/window_core.toml`). The crossings
+of the supply, temperature and passive ranges are in the crossings notes.
 
 ## Getting started
 
@@ -104,24 +68,14 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off. The sky130A PDK is expected in `$PDK_ROOT`.
 
 The comparator core is drawn by a script, and every bench simulates its
-extracted netlist, so the layout must be built first:
+extracted netlist, so the layout is built first (`make convert` does this
+itself):
 
     make layout
 
 The real-number model (in `model/`, with the control RTL) is built by
 
     make model
-
-One conversion at the typical corner, printing the transistor code and the
-model's code:
-
-    make convert VIN=0.75
-
-The tests (control logic around the model in Icarus, the mapped netlist, the
-d_cosim hook-up, the model, the flow's report parsers and the benches' own
-measurements):
-
-    make test
 
 `make flow` runs the control through the stock OpenROAD flow for sky130hd
 (`$FLOW_HOME`) and prints its route violations, slack and derate. The
@@ -131,15 +85,20 @@ CI runs `.ci/run`, which builds everything, runs the tests and then
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
 
+A conversion is the costliest run. One convert run at tt takes about 34 s of
+one core: 15 s for the transistor conversion and about 20 s for the block
+runs that feed the model. A window point takes about 2 s.
+
 Two targets run outside CI and their results are kept in the notes:
 `make sensitivity` (each comparator device's share of the window's mismatch,
 in the window_core notes) and `make -j 4 crossings` (each block's shortest
-bench at the crossings of the supply, temperature and passive ranges, in the
-crossings notes).
+bench at the crossings of the supply, temperature and passive ranges, with
+the wake-up at three levels and three clock phases, in the crossings notes).
 
-The datasheet's plots are drawn by `python3 doc/plots.py --run FOLDER` from
-the run folders of a sign-off run (it needs matplotlib, which the CI does not
-install).
+The datasheet's plots and the layout picture are drawn by `make plots
+RUN=FOLDER` from the `build/signoff` folder of a sign-off run (it needs
+matplotlib, which the CI does not install), and the results tables of this
+page and the datasheet by `make results RUN=FOLDER`.
 
 ## Layout of the repository
 
