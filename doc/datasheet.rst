@@ -12,14 +12,13 @@ The comparator core (window_core) is drawn and every bench simulates its
 extracted netlist. The other analog blocks are still schematics. A
 real-number SystemVerilog model of the analog level, with parameters from
 block runs at the same corner, serves the full-ramp linearity and the logic
-testbench. Every figure below is from the CI run of commit acbd1b4 on
-2026-12-25 (``.ci/run``, signoff 1.6c), worst case over tt, ss_cold and
-ff_hot unless a corner is named.
+testbench. The figures below are from the CI run named above the results
+table, worst case over tt, ss_cold and ff_hot unless a corner is named.
 
 .. image:: window_core_layout.png
-   :alt: window_core layout, 430 by 118 um
+   :alt: window_core layout, 420 by 118 um
 
-The drawn core is 50729 um2 (``signoff run signoff/window_core.toml``). The
+The drawn core is 49550 um2 (``signoff run signoff/window_core.toml``). The
 input and offset pairs are common-centroid with dummies at the row ends, the
 copies that feed the two latches are interleaved, and each matched group of
 nets runs on neighbouring tracks of one length.
