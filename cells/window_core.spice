@@ -111,24 +111,24 @@ XIP2B DP2B GP2B VCN PBIAS PD AVDD AVSS input_n_slow
 * N2 TAIL, A COPY OF THE N1 CURRENT
 * The half copies bring the followers' bias along, and XDT1S takes it out
 * again. It is a few percent larger, so with n1 off the tail stays off.
-XCN1A_T DT1 GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN1A_T DT1 GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of XM, n1a and n1b add to half the n1 tail
 XCN1B_T DT1 GN1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDT1S DT1 NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3.15 L=5 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 ; 3.15 uA
 XDT1 DT1 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTN2_1 TN2 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN2_1 TN2 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units of XDT1, so n2 runs the whole n1 current
 XTN2_2 TN2 DT1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * P2 TAIL, A COPY OF THE P1 CURRENT
-XCP1A_T DT2 GP1A AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCP1A_T DT2 GP1A AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half of XM, as in the n1 tail copy
 XCP1B_T DT2 GP1B AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDT2S DT2 PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=6.3 L=5 ad=1.827 as=1.827 pd=13.18 ps=13.18 ; 3.15 uA
 XDT2 DT2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTP2_1 TP2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP2_1 TP2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units of XDT2, so p2 runs the whole p1 current
 XTP2_2 TP2 DT2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P1 TURNAROUND
 * Shared by both latches, so its mismatch moves only the midpoint.
-XCP1A DTP1A GP1A AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCP1A DTP1A GP1A AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1:1 with XM, the whole p1a current
 XCP1B DTP1B GP1B AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XTP1A DTP1A DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTP1B DTP1B DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -136,7 +136,7 @@ XTP1B DTP1B DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=
 * P2 TURNAROUND
 * Split before the turnaround, so these devices belong to one latch each and
 * count once in the width, not twice.
-XCP2A_L DTP2A_L GP2A AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP2A_L DTP2A_L GP2A AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of XM for each latch
 XCP2A_R DTP2A_R GP2A AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCP2B_L DTP2B_L GP2B AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCP2B_R DTP2B_R GP2B AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -148,19 +148,19 @@ XTP2B_R DTP2B_R DTP2B_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.
 * LATCH COPIES
 * Every latch input is a sourced copy. L+ = n1a + n2a + p1b + p2b,
 * L- = n1b + n2b + p1a + p2a, R+ = n1a + n2b + p1b + p2a, R- = n1b + n2a + p1a + p2b.
-XCN1A_L LP GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCN1A_L LP GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of XM, L and R share the n1a current
 XCN1A_R RP GN1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN1B_L LM GN1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN1B_R RM GN1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCN2A_L LP GN2A AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XCN2A_L LP GN2A AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; half of XM, large for the width
 XCN2A_R RM GN2A AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XCN2B_L LM GN2B AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XCN2B_R RP GN2B AVDD AVDD sky130_fd_pr__pfet_01v8 W=12.5 L=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XCP1A_L LM DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP1A_L LM DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of the turnaround diode
 XCP1A_R RM DTP1A AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCP1B_L LP DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCP1B_R RP DTP1B AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCP2A_LC LM DTP2A_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCP2A_LC LM DTP2A_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1:1 with its own diode
 XCP2A_RC RP DTP2A_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCP2B_LC LP DTP2B_L AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCP2B_RC RM DTP2B_R AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58

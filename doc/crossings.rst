@@ -376,17 +376,16 @@ Wake-up at the crossings
 
 The wakeup bench now runs at every crossing as well, at 0, 0.744141 and
 1.494141 V with PD falling 2, 50 and 98 ns after a rising clock edge. We ran
-that part alone (``make crossings CROSSING_BENCHES=wakeup JOBS=2``, extracted
-comparator core with schematic neighbours) on 2026-12-25, on the tree of the
-commit "Block runs: the wake-up comment no longer gives the old boost's
-length" with the control's asynchronous PD hold and the comparator's slow
-p-type inputs biased at 3 uA (XB at W 6). A crossing took about 3 min of
-wall time and 300 s of CPU. All 60 row lines were met (wakeup_time,
+it with the stability bench (``make -j 3 crossings CROSSING_BENCHES="wakeup
+stability" JOBS=2``, extracted comparator core with schematic neighbours) on
+the tree of the commit "Rows, measurement tests and targets: convert checks
+VIN and keeps its status, crossings run the wake-up, layout writes only under
+build", with the control's asynchronous PD hold and the n2 inputs' follower at
+3 uA (XB at W 3, L 5). All 60 wake-up row lines were met (wakeup_time,
 wakeup_code, wakeup_mid, wakeup_phase and wakeup_phase_time over the nine
-points of each crossing).
+points of each crossing), and so was every stability row.
 
-Every run at 1.494141 V gave code 255, and every run at 0 V gave code 0
-except at ss_cold_low_rc, where PD falling at 2 and 98 ns gave code 1. The
+Every run at 1.494141 V gave code 255 and every run at 0 V gave code 0. The
 table gives the slowest wake-up of the nine points and the codes at
 0.744141 V, the centre of code 127, for PD falling at 2, 50 and 98 ns.
 
@@ -398,12 +397,12 @@ table gives the slowest wake-up of the nine points and the codes at
      - Codes at 0.744141 V
      - Worst error (LSB)
    * - ff_hot_low
-     - 952.3
-     - 126, 128, 126
+     - 952.4
+     - 126, 127, 126
      - 1
    * - ss_hot_low
      - 952.2
-     - 128, 128, 128
+     - 128, 128, 126
      - 1
    * - ff_cold_high
      - 952.2
@@ -414,11 +413,11 @@ table gives the slowest wake-up of the nine points and the codes at
      - 127, 127, 127
      - 0
    * - ss_cold_low_rc
-     - 952.2
-     - 126, 128, 126
+     - 952.4
+     - 128, 128, 128
      - 1
    * - ss_hot_low_rc
-     - 952.4
+     - 952.2
      - 128, 128, 128
      - 1
    * - ff_cold_high_rc
@@ -427,24 +426,24 @@ table gives the slowest wake-up of the nine points and the codes at
      - 0
    * - ff_hot_high_rc
      - 952.4
-     - 127, 127, 127
-     - 0
+     - 128, 127, 128
+     - 1
    * - sf_cold
      - 952.3
-     - 126, 126, 126
+     - 128, 127, 128
      - 1
    * - sf_hot
-     - 952.3
-     - 126, 128, 126
+     - 952.2
+     - 128, 128, 128
      - 1
    * - fs_cold
-     - 952.2
+     - 952.3
      - 127, 127, 127
      - 0
    * - fs_hot
-     - 952.4
-     - 127, 127, 127
-     - 0
+     - 952.2
+     - 128, 127, 128
+     - 1
 
 The wake-up time is set by the control: EOC comes about 900 ns after PD at
 phase 2, 904 ns at phase 98 and 952 ns at phase 50, where PD falls in the low
@@ -452,13 +451,12 @@ half of the clock and the start waits one more clock. A conversion that finds
 127 at its first decision ends after about 200 ns.
 
 At 0.744141 V the first code after wake-up missed the centre of code 127 by
-one code at six of the twelve crossings, within the 1 LSB limit. Seven
-crossings had first been run with the comparator's previous 1 uA bias in
-those inputs, and each gave the same verdicts, with one code of error at six
-of them. We have not separated the cause. The divider bench with the core
+one code at eight of the twelve crossings, within the 1 LSB limit. A first
+run with the n2 follower device at W 6 and L 10 gave one code of error at six
+crossings. We have not separated the cause. The divider bench with the core
 waking from the bias cell shows the offset taps several mV away from LSB/2
 for hundreds of ns after PD at the sign-off corners, which covers the first
-decision at code 127.
+decision at code 127 (divider_wake in the pending list).
 
 Start-up at the crossings
 -------------------------

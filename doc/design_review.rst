@@ -97,11 +97,14 @@ latest CI run.
      - 250 core-minutes of simulation.
      - serious
      - The model's agreement is computed in the convert runs, which also
-       run the model's block runs (about 34 s of one core a run at tt). The
+       run the model's block runs (34 to 57 s of one core a run at tt). The
        window bench reads its thresholds on a two-way transient triangle
        (about 2 s a run, repair 6 below).
-     - The CI run time, recorded in the README and the closing note of each
-       landing: 22:19 wall and 144 core-minutes for commit acbd1b4.
+     - The CI run time, recorded in the README and the pending list: 22:19
+       wall and 144 core-minutes for commit acbd1b4, and 44:02 wall and 286
+       core-minutes for commit 35e5748 on a machine that ran the same
+       convert run about 1.7 times slower (over the plan's budget, listed as
+       pending).
    * - R1
      - The first decision gets half a clock
      - With the DAC enabled on the falling edge, code 125 could end at 127.
@@ -317,7 +320,7 @@ the comparator and to the drawn DAC, and are not covered yet.
        divider_wake_low_supply, which now miss (the taps take 600 to
        1050 ns with the core waking, listed in the pending list with the
        cause); the model's wake_ns from the convert bench's block runs. At
-       ss_cold it is 141 ns at LSB/2, more than the 100 ns that the wake-up
+       ss_cold it is 106 ns at LSB/2, more than the 100 ns that the wake-up
        rule leaves before the first decision. No bench runs the model
        through a wake-up yet, so this is not covered.
    * - DR23

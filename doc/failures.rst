@@ -461,10 +461,14 @@ Tried on a copy of the extracted netlist at ff, 85 C, 1.62 V and 0.1 V:
 - Three times the current with XC three times wider: 34.6 degrees, because D
   rises and the pair is left with even less voltage.
 
-Fix: the n2 inputs' XB runs 3 uA (W of 6 um) with XC unchanged. Every loop
-now has 57.5 degrees or more at the three corners, at ff, 85 C, 1.62 V (row
-mirror_stability_low_supply) and at the twelve crossings. Its cost in power,
-clocked window and width is in the window_core notes. The pair's lack of
+Fix: the n2 inputs' XB runs 3 uA (finally W 3, L 5, see the start-up note
+below) with XC unchanged. Every loop
+now has 51.5 degrees or more at the three corners, at ff, 85 C, 1.62 V (row
+mirror_stability_low_supply) and at the twelve crossings. The bias reaches
+the latches as a floor three times as large, and the CI run of commit
+35e5748 gives window_width down to -3.15 mV at ss_cold (-2.31 mV before) and
+the clocked window after code 63 at 6.32 mV (6.21 mV before). The costs and a
+capacitor alternative are in the window_core notes. The pair's lack of
 headroom at 1.62 V stays, set by the offset taps near VREF and the reference
 VCP.
 

@@ -272,19 +272,17 @@ Before compensation the n2 loops had 31.0 degrees at ff, 85 C, 1.62 V and
 and its sources near 1.16 V, while the n2 input holds the drains at 1.163 V.
 The pair is then left with a few mV across it, its channel loads D, and the
 pole at D comes down to the loop's unity gain. The n2 inputs' regulating
-amplifier now runs 3 uA (XB of input_p_slow, W of 6 um), which moves that
-pole about three times higher. XC stays 4 um wide, because a wider XC raises D
-and leaves the pair with even less voltage. On the schematic core the n2 loops
-then have 68.1 degrees at 0.1 V and 65.0 at 1.4 V at ff, 85 C, 1.62 V, where
-they had 36.6 and 45.0.
+amplifier now runs 3 uA (XB of input_p_slow at W 3 and L 5, as in the fast
+inputs), which moves that pole about three times higher. XC stays 4 um wide,
+because a wider XC raises D and leaves the pair with even less voltage.
 
-The table gives the lowest margin of each loop over the three common-mode
-voltages, extracted core with schematic neighbours, from
-``signoff sim signoff/ennbisect.toml stability`` at each corner. Every figure
-in this section comes from ``signoff sim`` runs of the working tree before
-its commit.
+The tables give the lowest margin of each loop over 0.1, 0.75 and 1.4 V,
+extracted core with schematic neighbours, from ``signoff sim
+signoff/ennbisect.toml stability --corner C --samples 0`` and ``make
+crossings``, run on the tree of the commit "Stability bench by double
+injection; n2 inputs' follower at 3 uA for 1.62 V and 85 C".
 
-.. list-table:: Phase margin, degrees (extracted core)
+.. list-table:: Phase margin at the corners, degrees (extracted core)
    :header-rows: 1
 
    * - Corner
@@ -296,119 +294,44 @@ its commit.
      - xip1b
      - xip2a
      - xip2b
-     - DC loop gain, dB
    * - tt
-     - 72.9
-     - 72.5
-     - 63.9
-     - 62.7
-     - 69.2
-     - 67.3
-     - 61.9
-     - 60.9
-     - 50.2 to 69.6
-   * - ss_cold
-     - 74.8
-     - 74.4
-     - 67.2
-     - 65.9
-     - 67.1
-     - 65.3
+     - 73.0
+     - 72.6
+     - 62.6
      - 61.4
-     - 60.4
-     - 35.6 to 69.3
-   * - ff_hot
-     - 71.9
-     - 71.4
-     - 62.7
-     - 61.4
-     - 70.8
      - 69.0
-     - 63.6
-     - 62.9
-     - 51.7 to 67.9
-   * - ff_hot at 1.62 V
-     - 72.0
-     - 71.6
-     - 62.3
-     - 61.3
-     - 71.1
-     - 69.3
+     - 67.2
+     - 61.9
+     - 61.0
+   * - ss_cold
+     - 75.7
+     - 75.3
+     - 64.7
      - 63.7
-     - 62.9
-     - 43.9 to 67.6
-
-The p-type inputs of the n1 currents have the most margin and the n-type
-inputs of the p2 currents the least, near 60 degrees at every corner. At tt
-and 0.1 V unity gain lies between 3.4 MHz (p2) and 23 MHz (p1). The whole
-turn of phase near 150 kHz that the series-source method showed for the n1
-loops at 0.1 V does not appear with double injection at tt (phase at unity
--103 degrees).
-
-The extra 2 uA of each n2 amplifier flows on through XM into the latch
-copies as common current. The tables give its cost on the extracted core,
-from ``signoff sim`` with ``--samples 0`` before and after the change.
-
-.. list-table:: Clocked against static thresholds, mV (window_clocked)
-   :header-rows: 1
-
-   * - Corner
-     - Code 191
-     - Code 63
-     - Code 247
-   * - tt
-     - 0.52 to 0.45
-     - 4.24 to 5.82
-     - 0.68 to 0.81
-   * - ss_cold
-     - 1.27 to 1.61
-     - 6.21 to 5.75
-     - 2.42 to 2.91
+     - 66.9
+     - 65.2
+     - 61.5
+     - 60.5
    * - ff_hot
-     - 0.55 to 0.48
-     - 2.93 to 4.29
-     - 0.50 to 0.43
+     - 72.0
+     - 71.5
+     - 61.7
+     - 60.5
+     - 70.7
+     - 68.9
+     - 63.6
+     - 63.0
+   * - ff_hot at 1.62 V
+     - 72.3
+     - 71.9
+     - 59.7
+     - 58.8
+     - 71.0
+     - 69.2
+     - 63.7
+     - 63.0
 
-.. list-table:: Static window width, mV (window)
-   :header-rows: 1
-
-   * - Corner
-     - 0.1 V
-     - 0.75 V
-     - 1.4 V
-   * - tt
-     - 5.54 to 5.54
-     - 5.81 to 5.88
-     - 5.63 to 5.72
-   * - ss_cold
-     - 5.09 to 5.09
-     - 5.71 to 5.80
-     - 5.97 to 6.15
-   * - ff_hot
-     - 5.94 to 5.94
-     - 6.00 to 6.05
-     - 5.83 to 5.89
-
-Active power at tt rises from 0.397 to 0.421 mW (power bench). Under
-mismatch at tt (30 samples, seven common-mode voltages) the width ranges from
--0.49 to 8.74 mV with 12 of 210 outside the specification's limits, against
-0.16 to 8.16 mV and 8 outside before. The drawn core keeps its area of
-50729 um2, and its width at 0.75 V is 5.80 to 6.06 mV
-(``signoff run signoff/window_core.toml``, SIGNOFF PASS).
-
-The worst clocked figure falls from 6.21 to 5.82 mV, but code 63 at tt and
-ff_hot moves 1.4 to 1.6 mV further from the static window. We also tried a
-2.5 pF MOS capacitor on each n2 G (a pfet of 40 by 12 um, gate on G) in place
-of the current. It gave 58.0 degrees at ff, 85 C, 1.62 V and 0.1 V and 56.0
-at fs, 85 C, 1.62 V, and 4.86 mV at tt and 6.80 mV at ss_cold for code 63.
-It leaves the static window as it was, which the current does not.
-
-At the crossings of the supply, temperature and passive ranges
-(``signoff sim crossings/crossings.toml stability --corner NAME --samples 0``)
-every loop keeps 57.5 degrees or more. Before the change the n2 loops had 30.0
-to 37.6 degrees at the six crossings at 85 C and 1.62 V.
-
-.. list-table:: Lowest phase margin at each crossing, degrees (extracted core)
+.. list-table:: Phase margin at the crossings, degrees (extracted core)
    :header-rows: 1
 
    * - Crossing
@@ -421,122 +344,150 @@ to 37.6 degrees at the six crossings at 85 C and 1.62 V.
      - xip2a
      - xip2b
    * - ff_hot_low
-     - 72.0
-     - 71.6
-     - 62.3
-     - 61.3
-     - 71.1
-     - 69.3
+     - 72.3
+     - 71.9
+     - 59.7
+     - 58.8
+     - 71.0
+     - 69.2
      - 63.7
-     - 62.9
+     - 63.0
    * - ss_hot_low
-     - 73.0
-     - 72.6
-     - 63.4
-     - 62.1
-     - 70.2
-     - 68.4
-     - 62.0
-     - 61.1
-   * - ff_cold_high
-     - 73.0
-     - 72.6
-     - 64.8
-     - 63.6
-     - 67.7
-     - 66.0
-     - 62.1
-     - 61.1
-   * - ss_cold_high
-     - 74.4
-     - 74.0
-     - 65.2
-     - 64.1
-     - 66.9
-     - 65.1
-     - 61.1
-     - 59.9
-   * - ss_cold_low_rc
-     - 77.7
-     - 77.3
-     - 69.6
-     - 68.8
-     - 70.2
-     - 68.6
-     - 63.2
-     - 62.4
-   * - ss_hot_low_rc
-     - 75.6
-     - 75.2
-     - 58.5
-     - 57.5
-     - 73.9
-     - 72.1
-     - 64.6
-     - 64.0
-   * - ff_cold_high_rc
-     - 73.2
-     - 72.8
-     - 65.7
-     - 64.5
-     - 66.2
-     - 64.3
-     - 61.1
-     - 60.0
-   * - ff_hot_high_rc
-     - 71.8
-     - 71.4
-     - 62.5
-     - 61.2
-     - 68.8
-     - 67.0
-     - 61.8
-     - 60.9
-   * - sf_cold
-     - 75.2
-     - 74.8
-     - 67.9
-     - 66.7
-     - 67.7
-     - 65.9
-     - 62.6
-     - 61.7
-   * - sf_hot
      - 73.4
      - 73.0
-     - 64.3
-     - 63.0
-     - 71.1
-     - 69.2
+     - 61.6
+     - 60.4
+     - 70.0
+     - 68.3
+     - 62.0
+     - 61.2
+   * - ff_cold_high
+     - 73.1
+     - 72.7
+     - 63.4
+     - 62.3
+     - 67.6
+     - 65.9
+     - 62.2
+     - 61.2
+   * - ss_cold_high
+     - 74.5
+     - 74.1
+     - 63.8
+     - 62.8
+     - 66.7
+     - 65.0
+     - 61.1
+     - 60.0
+   * - ss_cold_low_rc
+     - 77.0
+     - 76.7
+     - 66.6
+     - 65.3
+     - 70.1
+     - 68.5
+     - 63.2
+     - 62.5
+   * - ss_hot_low_rc
+     - 76.4
+     - 76.0
+     - 52.6
+     - 51.5
+     - 73.7
+     - 72.0
+     - 64.6
+     - 64.1
+   * - ff_cold_high_rc
+     - 73.5
+     - 73.1
+     - 63.6
+     - 62.5
+     - 66.0
+     - 64.2
+     - 61.1
+     - 60.1
+   * - ff_hot_high_rc
+     - 72.0
+     - 71.5
+     - 60.9
+     - 59.7
+     - 68.7
+     - 66.9
+     - 61.8
+     - 61.0
+   * - sf_cold
+     - 76.3
+     - 75.9
+     - 65.8
+     - 64.8
+     - 67.6
+     - 65.8
+     - 62.6
+     - 61.8
+   * - sf_hot
+     - 73.7
+     - 73.3
+     - 62.7
+     - 61.6
+     - 71.0
+     - 69.1
      - 64.1
      - 63.6
    * - fs_cold
-     - 72.2
-     - 71.8
-     - 66.4
-     - 64.9
-     - 67.8
-     - 66.0
-     - 61.7
-     - 60.6
+     - 73.0
+     - 72.6
+     - 63.2
+     - 61.9
+     - 67.6
+     - 65.8
+     - 61.8
+     - 60.7
    * - fs_hot
-     - 71.3
-     - 70.8
-     - 61.6
-     - 60.3
-     - 70.4
-     - 68.7
+     - 71.7
+     - 71.2
+     - 59.8
+     - 58.4
+     - 70.3
+     - 68.5
      - 62.2
-     - 61.2
+     - 61.3
+
+The p-type inputs of the n1 currents have the most margin and the n-type
+inputs of the p2 currents about 60 degrees at every corner. The n2 loops are
+lowest at ss_hot_low_rc (51.5 degrees at 0.1 V), where the n2 pair has the
+least voltage across it. At tt and 0.1 V unity gain lies between 3.4 MHz
+(p2) and 23 MHz (p1). The whole turn of phase near 150 kHz that the
+series-source method showed for the n1 loops at 0.1 V does not appear with
+double injection (phase at unity -103 degrees at tt).
+
+The extra 2 uA in each n2 input costs power and clocked window. A first
+version of XB at W 6 and L 10 loaded NBIAS with 0.7 pF more and pushed the
+bias start-up past 500 ns (failure notes). With the final device active power
+at tt rose from 0.397 to 0.417 mW (power bench). The clocked window after the
+step to code 63 moved from 4.24 to 6.32 mV at tt, from 6.21 to 6.32 mV at
+ss_cold and from 2.93 to 4.52 mV at ff_hot, and after codes 191 and 247 it
+reads 0.45 to 2.76 mV (window_clocked with ``--samples 0``). The first
+version changed the static width by 0 to 0.19 mV at 0.1, 0.75 and 1.4 V, and
+with 30 samples at tt it spanned -0.49 to 8.74 mV (12 of 210 outside) against
+0.16 to 8.16 mV (8 outside) before, because the n2 inputs' bias reaches the
+latches as a floor three times as large. A 2.5 pF MOS capacitor on each n2 G
+(a pfet of 40 by 12 um, gate on G) instead of the current gave 58.0 degrees
+at ff, 85 C, 1.62 V and 56.0 degrees at fs_hot with the static window
+unchanged, but moved the clocked window after code 63 to 4.86 mV at tt and
+6.80 mV at ss_cold. We keep the current for now, and the choice is taken
+again with the comparator's next cut, which removes the floors from the latch
+paths and must bring the branches back to balance within the high half. The
+drawn core is now 49550 um2 (``signoff run signoff/window_core.toml``, SIGNOFF
+PASS).
 
 Window under mismatch
 ---------------------
 
 The static window bench shorts each latch and finds each threshold as the
-zero of the current through the short. The table was made with a DC sweep of
-VHOLD. The bench now finds the zeros on a slow two-way triangle, which agreed
-with the DC sweep within 4 uV of width (see the failure notes). Each cell below gives the nominal
-width, the range over 30 mismatch samples and their sigma, in mV
+zero of the current through the short, on a slow two-way triangle of VHOLD,
+which agreed with a DC sweep within 4 uV of width (see the failure notes).
+The first table was made on the schematic core with the DC sweep. It gives
+the nominal width, the range over 30 mismatch samples and their sigma, in mV
 (``signoff sim signoff/ennbisect.toml window --corner C``):
 
 ======  =========================  ==========================  ========================
@@ -551,13 +502,34 @@ VCM, V  tt                         ss_cold                     ff_hot
 1.4     5.59, 1.39 to 8.56, 1.54   5.97, -0.00 to 10.00, 2.09  5.80, 3.01 to 7.97, 1.13
 ======  =========================  ==========================  ========================
 
-window_width (1.76 to 9.96 mV) is met at ff_hot and missed at tt (11 of 210
-samples outside, 0.53 mV at 0.1 V) and at ss_cold (20 of 210, down to
--1.16 mV at 0.3 V). A negative width means that both decisions would claim
-the input. window_rails is met at every corner (4.95 to 6.27 mV). The nominal
-width runs from 4.92 to 6.06 mV, just below 5.0 mV at ss_cold from 0.1 to
-0.5 V, where only the p pairs conduct and the p2 tail is short of the p1
-current.
+On that schematic core window_width (1.76 to 9.96 mV) was met at ff_hot and
+missed at tt (11 of 210 samples outside, 0.53 mV at 0.1 V) and at ss_cold
+(20 of 210, down to -1.16 mV at 0.3 V). A negative width means that both
+decisions would claim the input. The nominal width runs from 4.92 to
+6.06 mV, just below 5.0 mV at ss_cold from 0.1 to 0.5 V, where only the p
+pairs conduct and the p2 tail is short of the p1 current.
+
+The present core, drawn and extracted, with the n2 inputs' follower at 3 uA
+(CI run of commit 35e5748, range over 30 samples and sigma, in mV):
+
+======  =====================  =====================  =====================
+VCM, V  tt                     ss_cold                ff_hot               
+======  =====================  =====================  =====================
+0.1     -0.65 to 8.76, 2.58    -3.14 to 9.22, 3.27    0.61 to 9.09, 2.29   
+0.3     -0.65 to 8.74, 2.56    -3.15 to 9.16, 3.27    0.65 to 8.57, 2.15   
+0.5     1.00 to 8.05, 1.96     -2.45 to 8.24, 2.90    2.32 to 8.06, 1.59   
+0.7     2.49 to 7.71, 1.38     1.75 to 7.90, 1.61     2.94 to 7.73, 1.29   
+0.9     2.64 to 7.58, 1.31     2.22 to 7.83, 1.47     2.99 to 7.60, 1.24   
+1.1     2.64 to 7.51, 1.29     1.89 to 7.84, 1.58     2.98 to 7.52, 1.22   
+1.4     2.46 to 7.46, 1.32     1.56 to 8.95, 1.89     2.95 to 7.43, 1.20   
+======  =====================  =====================  =====================
+
+window_width is now missed at every corner: tt -0.65 to 8.76 mV (10 of 210
+outside), ss_cold -3.15 to 9.22 mV (16 outside) and ff_hot 0.61 to 9.09 mV
+(4 outside). window_rails is met at every corner (5.09 mV at worst, ss_cold
+and 0 V). The sigma at 0.1 and 0.3 V grew from 2.7 to 3.3 mV at ss_cold with
+the n2 follower change (mirror loops, above), because that bias reaches the
+latches as a floor.
 
 The share of each device group comes from the sensitivity deck, which puts
 1 mV in series with every gate of the core, one at a time, and scales each
@@ -752,15 +724,16 @@ extracted netlist the strip is found by its two nets.
    * - Figure
      - Value
    * - area
-     - 50729 um2
+     - 49550 um2
    * - DRC, LVS
      - no violation, 142 devices and 16 ports match
    * - wiring
-     - 5562 fF
+     - 5487 fF
    * - VDAC to VHOLD coupling
      - 1.13 fF (1.93 fF before the empty tracks)
    * - width at 0.75 V, tt / ss_cold / ff_hot
-     - 5.82 / 5.71 / 6.01 mV (schematic at tt 5.77 mV)
+     - 5.75 to 6.04 mV over the three corners (5.82 / 5.71 / 6.01 mV before the
+       n2 follower change, schematic at tt 5.77 mV)
    * - width change for 1 mV/mm of gate offset in x / y
      - +5.3 / -0.45 uV (flat copy of the drawn device list at tt)
 
