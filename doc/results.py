@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -67,14 +68,44 @@ def read_run(folder, config):
     return table, verdicts, report["version"]
 
 
+STAMP = "run_stamp.json"
+
+
+def record(path):
+    """Writes the checkout's commit, whether its tree is clean, and the time, before a sign-off run starts."""
+    def git(*words):
+        return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    stamp = {"commit": git("rev-parse", "HEAD"), "clean": git("status", "--porcelain") == "",
+             "started": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(stamp) + "\n")
+    return stamp
+
+
+# The stamp is written before the run starts and moved into the run's own
+# folder once it ends. A sign-off run empties that folder first, so a later
+# run made without a stamp leaves none to misname it.
 def run_stamp(folder):
-    """Commit of the checkout that holds the run, and the day the report was written."""
-    checkout = folder.resolve().parent.parent
-    commit = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True, check=True).stdout.strip()
-    written = (folder / CONFIG / "report.json").stat().st_mtime
-    day = datetime.datetime.fromtimestamp(written, datetime.timezone.utc).date().isoformat()
-    return commit, day
+    """Commit of the run and the day it started, from the stamp that the run left in its folder."""
+    path = folder / CONFIG / STAMP
+    if not path.exists():
+        raise ValueError(f"{path}: the run left no stamp, so its commit is unknown")
+    stamp = json.loads(path.read_text())
+    commit, clean, started = stamp.get("commit"), stamp.get("clean"), stamp.get("started")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise ValueError(f"{path}: no commit named")
+    if clean is not True:
+        raise ValueError(f"{path}: the run's tree had changes beside commit {commit[:7]}")
+    try:
+        start = datetime.datetime.fromisoformat(started)
+    except (TypeError, ValueError):
+        raise ValueError(f"{path}: unread start time {started!r}") from None
+    written = datetime.datetime.fromtimestamp((folder / CONFIG / "report.json").stat().st_mtime,
+                                              datetime.timezone.utc)
+    if written < start:
+        raise ValueError(f"{path}: the report was written before the run started")
+    return commit[:7], start.date().isoformat()
 
 
 # TABLES
@@ -145,6 +176,14 @@ def self_test():
             print(f"{broken}: refused ({error})")
             continue
         raise AssertionError(f"{broken} was read")
+    assert run_stamp(cases / "run") == ("0123456", "2026-12-24")
+    for broken in ("run_unstamped", "run_dirty", "run_late", "run_nameless"):
+        try:
+            run_stamp(cases / broken)
+        except ValueError as error:
+            print(f"{broken}: not stamped ({error})")
+            continue
+        raise AssertionError(f"{broken} was stamped")
     try:
         replace_between("no markers\n", "<b>", "</b>", ["new"])
     except ValueError:
@@ -157,10 +196,14 @@ def self_test():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, help="the build/signoff folder of a sign-off run")
+    parser.add_argument("--record", type=Path, help="write a stamp of this checkout before a run")
     parser.add_argument("--self-test", action="store_true")
     options = parser.parse_args()
     if options.self_test:
         self_test()
+        return 0
+    if options.record:
+        print(json.dumps(record(options.record)))
         return 0
     if not options.run:
         parser.error("--run is needed")

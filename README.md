@@ -40,7 +40,8 @@ measurements and this page's table generator):
 
 The table is written by `doc/results.py` from the sign-off report of a CI run
 (`.ci/run` on a clean clone), and the line above it names the commit and the
-day. "met" means that every block of the row's bench was simulated from a
+day. CI records the commit and a clean-tree mark before the sign-off starts,
+and the script refuses a run without that record or from a changed tree. "met" means that every block of the row's bench was simulated from a
 layout, "met on the schematic" that at least one was a schematic. The
 comparator core (window_core) is drawn and extracted; the sampler, the DAC,
 the divider, the bias and the output stages are still schematics, and the
