@@ -27,9 +27,16 @@ set outside [at_mean_arrival CLK]
 set_input_delay {*}$outside -max 80.0 [get_ports {HL HR}]
 set_input_delay {*}$outside -min 1.0 [get_ports {HL HR}]
 
-# START, PD and RST_N come from registers on the same clock.
-set_input_delay {*}$outside -max 30.0 [get_ports {START PD RST_N}]
-set_input_delay {*}$outside -min 1.0 [get_ports {START PD RST_N}]
+# START and RST_N come from registers on the same clock.
+set_input_delay {*}$outside -max 30.0 [get_ports {START RST_N}]
+set_input_delay {*}$outside -min 1.0 [get_ports {START RST_N}]
+
+# PD may change at any time. It sets pd_hold asynchronously and blocks the
+# decision logic directly, and either outcome at an edge close to it is an
+# abort or the right code, so no path from it is timed. The release of
+# pd_hold at a falling edge and its reset of the conversion registers stay
+# timed as recovery and removal checks.
+set_false_path -from [get_ports PD]
 
 # The DAC and the sampler settle while CLK is high.
 set_output_delay {*}$outside -max 90.0 [get_ports {SAMPLE DAC_RST B[*]}]

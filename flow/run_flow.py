@@ -81,6 +81,29 @@ def derate_pct(sdc_text):
     return min(found[key] for key in needed)
 
 
+# One line a D or EOC data pin: PD's latest arrival, then HL's and HR's
+# earliest. PD must reach every one of them, or nothing blocks a clamped
+# decision there.
+def pd_lag(race_text):
+    lags = []
+    for line in race_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "race":
+            continue
+        if len(words) != 5:
+            raise ReportError(f"unread race line: {line.strip()}")
+        pin, pd, *decisions = words[1:]
+        if pd == "none":
+            raise ReportError(f"PD does not reach {pin}")
+        times = [float(word) for word in decisions if word != "none"]
+        if not times:
+            raise ReportError(f"neither HL nor HR reaches {pin}")
+        lags.append(float(pd) - min(times))
+    if not lags:
+        raise ReportError("no race lines for the D and EOC flops")
+    return max(lags)
+
+
 def testbench_count(output, name):
     counts = re.findall(rf"^{name} = (\d+)\s*$", output, re.MULTILINE)
     if len(counts) != 1:
@@ -133,7 +156,13 @@ def time_corner(corner, lib, results):
     if missing:
         raise ReportError(f"timing wrote no {' '.join(missing)}")
     setup, hold, sdc = (path.read_text() for path in reports)
-    return worst_slack(setup, "max"), worst_slack(hold, "min"), derate_pct(sdc)
+
+    race = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "race.tcl")],
+                          env=env, cwd=ROOT, capture_output=True, text=True)
+    Path(f"{prefix}.race.log").write_text(race.stdout + race.stderr)
+    if race.returncode != 0:
+        raise ReportError(f"the race report at the {corner} corner stopped with status {race.returncode}")
+    return worst_slack(setup, "max"), worst_slack(hold, "min"), derate_pct(sdc), pd_lag(race.stdout)
 
 
 # ROUTED NETLIST
@@ -204,14 +233,16 @@ def main():
 
     try:
         libs = corner_libs(flow_home)
-        derates = []
+        derates, lags = [], []
         for corner in CORNERS:
-            setup, hold, derate = time_corner(corner, libs[corner], results)
+            setup, hold, derate, lag = time_corner(corner, libs[corner], results)
             print(f"liberty {Path(libs[corner]).stem}")
             print(f"setup_slack_ns = {setup:.4f}")
             print(f"hold_slack_ns = {hold:.4f}")
             derates.append(derate)
+            lags.append(lag)
         print(f"derate_pct = {min(derates):g}")
+        print(f"pd_lag_ns = {max(lags):.4f}")
     except (OSError, ReportError) as error:
         print(f"timing unread: {error}")
         failed = True

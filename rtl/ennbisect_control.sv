@@ -22,7 +22,7 @@ module ennbisect_control (
     logic       pd_hold;    // PD high at the last falling edge of CLK or since
 
     // DECISION
-    logic       found, top_code, last_step, start_taken, finish;
+    logic       found, top_code, last_step, start_taken, deciding, finish;
     logic [7:0] left_next, right_next;
     logic [8:0] sum_next;
 
@@ -40,7 +40,15 @@ module ennbisect_control (
         sum_next = {1'b0, left_next} + {1'b0, right_next};
 
         start_taken = !BUSY && START && !pd_hold;
-        finish      = BUSY && (found || top_code || last_step);
+
+        // The output stages clamp HL and HR low on separate paths, and a pair
+        // clamped on one side reads as found. pd_hold reaches BUSY only
+        // through two flops, so PD itself blocks every decision. Its path to
+        // D and EOC must stay shorter than HL's and HR's, so that it blocks
+        // ahead of the clamp. A rising edge close to PD then takes either the
+        // unclamped decision or none.
+        deciding = BUSY && !PD;
+        finish   = deciding && (found || top_code || last_step);
     end
 
     // WAKE-UP AND ABORT
@@ -94,7 +102,7 @@ module ennbisect_control (
             DAC_RST <= 1'b1;
             B       <= 8'd0;
             BUSY    <= 1'b0;
-        end else begin
+        end else if (deciding) begin
             left  <= left_next;
             right <= right_next;
             B     <= sum_next[8:1];
@@ -104,7 +112,7 @@ module ennbisect_control (
 
     // RESULT
     // RST_N alone clears D and EOC, so an abort keeps the last code with EOC
-    // low. BUSY is already low in an abort, which stops the end edge.
+    // low. PD, and BUSY once it has fallen, hold finish low in an abort.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             D   <= 8'd0;

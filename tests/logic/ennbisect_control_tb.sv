@@ -12,6 +12,7 @@ module ennbisect_control_tb;
     localparam int ALL_LOW  = 1;    // HL low, HR high
     localparam int ALL_HIGH = 2;    // HL and HR high
     localparam int SWAPPED  = 3;    // L and R thresholds swapped, never a hit
+    localparam int SKEWED   = 4;    // ideal, with HL and HR clamped apart after PD
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -20,7 +21,7 @@ module ennbisect_control_tb;
     logic       HL, HR;
     logic       SAMPLE, DAC_RST, EOC, BUSY;
     logic [7:0] B, D;
-    logic [3:0] window_hl, window_hr;
+    logic [4:0] window_hl, window_hr;
     real        VIN = 0.0;
 
     int level = 0;
@@ -29,6 +30,12 @@ module ennbisect_control_tb;
     int failures = 0;
     int reference_mid [0:7];
     int wake_phases [6] = '{2, 25, 45, 55, 75, 98};   // ns after a rising edge
+    int race_edges [7]  = '{1, 1, 4, 4, 8, 8, 8};
+    int race_levels [7] = '{200000, 127000, 240000, 239000, 255000, 200000, 0};
+    int race_offsets = 0;
+    int race_trials = 0;
+    int race_aborts = 0;
+    int race_codes = 0;
 
     ennbisect_control dut (
         .CLK(CLK), .RST_N(RST_N), .PD(PD), .START(START), .HL(HL), .HR(HR),
@@ -60,16 +67,40 @@ module ennbisect_control_tb;
         .HL(window_hl[SWAPPED]), .HR(window_hr[SWAPPED])
     );
 
+    // SKEWED CLAMPS
+    // The output stages clamp HL and HR on separate paths, so each is forced
+    // low after its own delay from PD, and the model sees PD once both are.
+    realtime clamp_hl = 0.0;
+    realtime clamp_hr = 0.0;
+    logic    pd_hl = 1'b0;
+    logic    pd_hr = 1'b0;
+    logic    pd_both = 1'b0;
+    logic    skewed_hl, skewed_hr;
+
+    always @(PD) begin
+        pd_hl <= #(clamp_hl) PD;
+        pd_hr <= #(clamp_hr) PD;
+        pd_both <= #(clamp_hl > clamp_hr ? clamp_hl : clamp_hr) PD;
+    end
+
+    ennbisect_analog #(.PARAMS("tests/cases/model_ideal.params")) skewed (
+        .VIN(VIN), .CLK(CLK), .SAMPLE(SAMPLE), .DAC_RST(DAC_RST), .B(B), .PD(pd_both),
+        .HL(skewed_hl), .HR(skewed_hr)
+    );
+
+    assign window_hl[SKEWED] = pd_hl ? 1'b0 : skewed_hl;
+    assign window_hr[SKEWED] = pd_hr ? 1'b0 : skewed_hr;
+
     always @(level) VIN = level * LSB / 1000.0;
     always_comb {HL, HR} = {window_hl[mode], window_hr[mode]};
 
     // The window that each model's parameters describe, in thousandths of an LSB.
     function automatic logic [1:0] window(input int window_mode, input int vin, input int mid);
         case (window_mode)
-            IDEAL:    return {vin > mid * 1000 - 500, vin > mid * 1000 + 500};
-            ALL_LOW:  return 2'b01;
-            ALL_HIGH: return 2'b11;
-            default:  return {vin > mid * 1000 + 500, vin > mid * 1000 - 500};
+            IDEAL, SKEWED: return {vin > mid * 1000 - 500, vin > mid * 1000 + 500};
+            ALL_LOW:       return 2'b01;
+            ALL_HIGH:      return 2'b11;
+            default:       return {vin > mid * 1000 + 500, vin > mid * 1000 - 500};
         endcase
     endfunction
 
@@ -271,6 +302,47 @@ module ennbisect_control_tb;
         convert(230000 - decision * 1000, IDEAL, 1'b0, 1'b0, code, decisions);
     endtask
 
+    // PD RACING A DECISION
+    // Raises PD offset ns before the given decision edge with the clamps
+    // skewed, and holds it for three clocks. The conversion must abort with D
+    // kept and EOC low, or end at that edge with the code that the unclamped
+    // decisions give.
+    task automatic pd_race(input int decision, input int vin, input realtime offset);
+        int code, decisions, kept, expected_code, expected_decisions;
+        bit aborted, ended;
+        logic [7:0] code_after;
+        logic eoc_after;
+        string where;
+
+        reference(IDEAL, vin, expected_code, expected_decisions);
+        check(decision <= expected_decisions,
+              $sformatf("level %0d ends before decision %0d", vin, decision));
+        kept = (vin / 1000 + 101) % 256;
+        convert(kept * 1000, SKEWED, 1'b0, 1'b0, code, decisions);
+        where = $sformatf("PD %0.1f ns before decision %0d at level %0d (HL clamp %0.1f ns, HR %0.1f ns)",
+                          offset, decision, vin, clamp_hl, clamp_hr);
+
+        begin_conversion(vin, SKEWED);
+        #(decision * PERIOD - SETTLE - offset) PD = 1'b1;
+        #(offset + SETTLE);
+        aborted = EOC === 1'b0 && D === 8'(kept);
+        ended = EOC === 1'b1 && D === 8'(expected_code) && decision == expected_decisions;
+        check(aborted || ended, $sformatf("%s left EOC %b D %0d, expected D %0d with EOC low or D %0d",
+                                          where, EOC, D, kept, expected_code));
+        check_idle($sformatf("after %s", where));
+        race_aborts += aborted;
+        race_codes += ended;
+        code_after = D;
+        eoc_after = EOC;
+
+        repeat (3) begin
+            @(posedge CLK);
+            #SETTLE check(EOC === eoc_after && BUSY === 1'b0 && D === code_after,
+                          $sformatf("EOC %b BUSY %b D %0d with PD held after %s", EOC, BUSY, D, where));
+        end
+        @(negedge CLK) PD = 1'b0;
+    endtask
+
     // TESTS
     initial begin
         int code, decisions, total, most, previous;
@@ -418,6 +490,24 @@ module ennbisect_control_tb;
             wake(45000 + n * 1000, wake_phases[n]);
         @(negedge CLK) PD = 1'b0;
         convert(90000, IDEAL, 1'b0, 1'b0, code, decisions);
+
+        // PD rising 0 to 2 ns before decision edges, each clamp first
+        for (int skew = 0; skew < 2; skew++) begin
+            clamp_hr = skew ? 0.4 : 0.2;
+            clamp_hl = skew ? 0.2 : 0.4;
+            foreach (race_edges[n])
+                for (int tenths = 0; tenths <= 20; tenths++) begin
+                    pd_race(race_edges[n], race_levels[n], tenths / 10.0);
+                    race_trials++;
+                    if (skew == 0 && n == 0)
+                        race_offsets++;
+                end
+        end
+        convert(90000, SKEWED, 1'b0, 1'b0, code, decisions);
+        $display("pd_race_offsets = %0d", race_offsets);
+        $display("pd_race_trials = %0d", race_trials);
+        $display("pd_race_aborts = %0d", race_aborts);
+        $display("pd_race_codes = %0d", race_codes);
 
         $display("failures = %0d", failures);
         if (failures > 0)

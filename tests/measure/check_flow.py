@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES_DIR = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
-from run_flow import ReportError, derate_pct, route_violations, testbench_count, worst_slack  # noqa: E402
+from run_flow import ReportError, derate_pct, pd_lag, route_violations, testbench_count, worst_slack  # noqa: E402
 
 TOLERANCE = 1e-6
 
@@ -48,7 +48,8 @@ def refuses(function, *args):
 # timer's setup and hold reports and SDC as flow/run_flow.py writes them, and
 # the routed testbench log), then shortened and edited to the values each case
 # needs: leftover route violations, a stopped route, a negative setup slack
-# and testbench failures. None is an unedited report.
+# and testbench failures. None is an unedited report, except flow_race.log,
+# the race lines of flow/race.tcl on a routed control at the slow corner.
 def cases():
     clean = case("flow_route_clean.log")
     dirty = case("flow_route_dirty.log")
@@ -83,6 +84,18 @@ def cases():
     yield "derate_cell_only", gives(derate_pct, 0, timed.replace("-late", "-cell_delay -late"))
     yield "derate_none", gives(derate_pct, 0, "current_design ennbisect_control\n")
     yield "derate_garbled", refuses(derate_pct, timed.replace("1.0500", "1.05x"))
+
+    race = case("flow_race.log")
+    lines = race.splitlines(keepends=True)
+    swapped = "".join(" ".join(line.split()[:3] + line.split()[3:][::-1]) + "\n" for line in lines)
+    yield "race", gives(pd_lag, 0.632, race)
+    yield "race_reversed", gives(pd_lag, 0.632, "".join(reversed(lines)))
+    yield "race_hl_hr_swapped", gives(pd_lag, 0.632, swapped)
+    yield "race_pd_ahead", gives(pd_lag, -0.0374, "race EOC$_DFFE_PN0P_/D 1.2000 1.5327 1.2374\n")
+    yield "race_pd_missing", refuses(pd_lag, race.replace("1.8021", "none"))
+    yield "race_decisions_missing", refuses(pd_lag, "race EOC$_DFFE_PN0P_/D 1.2000 none none\n")
+    yield "race_garbled", refuses(pd_lag, race.replace(" 1.1701", ""))
+    yield "race_empty", refuses(pd_lag, "")
 
     yield "gates_failures", gives(testbench_count, 2, gates, "failures")
     yield "gates_unknown", gives(testbench_count, 1, gates, "unknown_outputs")
