@@ -30,14 +30,15 @@ XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends input_p_fast
 
-* At 1.62 V and 85 C the n2 pair can be left with a few mV across it, and its
-* channel loads D. The loop's pole at D then sits near unity gain unless XC
-* runs on 3 uA, and XC stays narrow so that D sits low enough for the pair.
+* VC is the replica's upper tap VCP2, so D sits one resistor drop below AVDD,
+* where XM has its saturation voltage and the n2 pair gets the rest. At 1.62 V
+* and 85 C the pair's source floats near 1.2 V at low common mode, and a pair
+* in triode loads D with its channel and takes the loop's margin.
 .subckt input_p_slow D G VC NBIAS PDB AVDD AVSS
 XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=25 L=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; offset chain, large area
 RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
-XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA as in the fast inputs, short to keep NBIAS light for the bias start-up
+XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica's current density, a wider XC lowers D
+XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, its error reaches every copy
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends input_p_slow
 
@@ -48,13 +49,16 @@ XIN PDB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * FOLLOWER GATE REFERENCES
 * Each is a replica of the followers' XC at their current density, standing on
 * a resistor that carries the same current, so the n-type inputs hold the p-pair
-* drains near 0.2 V and the p-type inputs hold the n-pair drains 0.4 V below AVDD.
+* drains near 0.2 V and the p-type inputs hold the n1 drains 0.4 V below AVDD.
+* The n2 inputs take VCP2, one XVPT drop above VCP, which holds the n2 drains
+* one XVPR drop (about 0.26 V) below AVDD.
 XVNB VCN PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.6 L=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 2 uA
 XVND VCN VCN VNR AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVNR VNR AVSS AVSS sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kOhm
 XVPB VCP NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.8 L=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 2 uA
-XVPD VCP VCP VPR AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XVPR AVDD VPR AVSS sky130_fd_pr__res_high_po_0p35 l=200 ; about 200 kOhm
+XVPD VCP2 VCP2 VPR AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XVPR AVDD VPR AVSS sky130_fd_pr__res_high_po_0p35 l=130 ; about 130 kOhm, split between n2 XM at 1.4 V and the n2 pair at 0.1 V
+XVPT VCP2 VCP AVSS sky130_fd_pr__res_high_po_0p35 l=70 ; with XVPR 200 kOhm for the n1 inputs
 
 * N INPUT PAIR
 XN1A DN1A VHOLD TN1 AVSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; W/L 20, 2.5 um2 on the DAC
@@ -99,8 +103,8 @@ XP2B_8 DP2B OFFP_M TP2 AVDD sky130_fd_pr__pfet_01v8_lvt W=52.8 L=6.16 ad=15.31 a
 * INPUTS OF THE N-PAIR CURRENTS
 XIN1A DN1A GN1A VCP NBIAS PDB AVDD AVSS input_p_fast
 XIN1B DN1B GN1B VCP NBIAS PDB AVDD AVSS input_p_fast
-XIN2A DN2A GN2A VCP NBIAS PDB AVDD AVSS input_p_slow
-XIN2B DN2B GN2B VCP NBIAS PDB AVDD AVSS input_p_slow
+XIN2A DN2A GN2A VCP2 NBIAS PDB AVDD AVSS input_p_slow
+XIN2B DN2B GN2B VCP2 NBIAS PDB AVDD AVSS input_p_slow
 
 * INPUTS OF THE P-PAIR CURRENTS
 XIP1A DP1A GP1A VCN PBIAS PD AVDD AVSS input_n_fast

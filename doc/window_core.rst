@@ -58,15 +58,25 @@ Mirror inputs
 
 Each mirror input is a flipped voltage follower. The single input device XM
 carries the pair current, and its gate G is driven by the follower XC, whose
-gate sits at a replica reference (VCN or VCP). XC holds the pair drain D one
-Vgs from the reference, near 0.2 V for the p pairs and near 0.4 V below AVDD
-for the n pairs. The follower bias XB also flows through XM and reaches every
-copy as a floor. The fast inputs (n1, p1) take 3 uA so that G follows a DAC
-step. The slow p2 inputs take 1 uA, because their bias error reaches both latches
-with opposite signs and counts in the width. The slow n2 inputs take 3 uA,
-which their loop needs at 1.62 V and 85 C (see Mirror loops). Each loop closes
-through RLOOP, a short metal-1 strip where the stability bench injects its
-test signals.
+gate sits at a replica reference (VCN, VCP or VCP2). XC holds the pair drain
+D one Vsg (or Vgs) from the reference, near 0.2 V for the p pairs, near 0.4 V
+below AVDD for n1 and near 0.3 V below AVDD for n2. The follower bias XB also
+flows through XM and reaches every copy as a floor. The fast inputs (n1, p1)
+take 3 uA so that G follows a DAC step. The slow inputs (n2, p2) take 1 uA,
+because their bias error reaches both latches with opposite signs and counts
+in the width. Each loop closes through RLOOP, a short metal-1 strip where the
+stability bench injects its test signals.
+
+Each reference is a diode-connected replica of XC at the followers' current
+density, standing on a resistor that carries the replica's 2 uA, so D sits
+one resistor drop from the rail. The p-side replica's resistor is split. VCP
+below the whole 200 kOhm serves the n1 inputs, and VCP2, 70 kOhm higher,
+serves the n2 inputs, whose drains then sit about 130 kOhm x 2 uA below AVDD.
+That drop is shared between two devices at 1.62 V. The n2 XM needs its
+saturation voltage at 1.4 V, where it carries the whole n2 current, and the
+n2 pair needs its own at 0.1 V, where its tail is off and its source floats
+up near the gate (1.24 V at ff, 85 C, 1.62 V on the extracted core). A wider
+XC would lower D and take room from the pair.
 
 Branch currents
 ---------------
@@ -84,13 +94,13 @@ n1                   7.4          20.8        1143
 p1 tail              12.1         7.4         426       
 p1                   6.1          16.9        809       
 n2 tail              7.5          7.6         682       
-n2                   1.9          21.3        411       
+n2                   1.9          21.3        555       
 p2 tail              5.3          6.9         853       
 p2                   0.6          18.2        366       
 n1 mirror input      11.4         6.6         152       
 n1 follower          4.0          11.4        764       
-n2 mirror input      9.1          8.2         214       
-n2 follower          1.3          10.8        694       
+n2 mirror input      8.9          8.1         70        
+n2 follower          1.3          10.5        837       
 p1 mirror input      8.8          8.8         76        
 p1 follower          2.7          18.0        396       
 p2 mirror input      6.1          9.9         89        
@@ -106,11 +116,12 @@ latch diode          7.0          4.8         596
 
 The core draws 198 uA from AVDD at tt with both inputs at 0.75 V (operating
 point with the core on its own supply), against a budget of 260 uA. The n2
-inputs' follower bias has since grown from 1 to 3 uA each, which adds 4 uA. The power
+inputs' follower bias went from 1 to 3 uA each and back to 1 uA with VCP2. The power
 bench gave 0.362 mW of AVDD and VREF power for back-to-back conversions at
 tt with the 400 fF DAC unit (schematic), and the CI run of commit f7ecbf9
 gives 0.397 mW with the 813 fF unit and the drawn core (extracted), against
-0.65 mW.
+0.65 mW. With VCP2 the power bench gives 0.398 mW at tt (extracted core,
+``signoff sim signoff/ennbisect.toml power --corner tt``).
 
 Headroom
 --------
@@ -130,13 +141,13 @@ n1                  1278 (0.0)  1278 (0.0)  565 (7.3)   476 (7.3)
 p1 tail             771 (8.3)   689 (8.3)   -171 (0.0)  -171 (0.0)
 p1                  413 (4.1)   497 (4.1)   1367 (0.0)  1367 (0.0)
 n2 tail             1138 (0.0)  1138 (0.0)  671 (7.3)   670 (7.4) 
-n2                  92 (0.0)    92 (0.0)    388 (1.9)   388 (1.9) 
+n2                  207 (0.0)   207 (0.0)   503 (1.9)   503 (1.9) 
 p2 tail             616 (3.3)   616 (3.3)   1108 (0.0)  1108 (0.0)
 p2                  576 (0.4)   576 (0.4)   242 (0.0)   242 (0.0) 
 n1 mirror input     178 (3.6)   178 (3.6)   95 (10.8)   94 (10.9) 
 n1 follower         865 (3.6)   865 (3.6)   976 (3.5)   977 (3.5) 
-n2 mirror input     252 (1.2)   252 (1.2)   153 (8.8)   153 (8.8) 
-n2 follower         767 (1.2)   767 (1.2)   911 (1.2)   911 (1.2) 
+n2 mirror input     136 (1.2)   136 (1.2)   37 (8.8)    36 (8.9)  
+n2 follower         881 (1.2)   881 (1.2)   1027 (1.2)  1027 (1.2)
 p1 mirror input     87 (6.0)    87 (6.0)    138 (1.9)   138 (1.9) 
 p1 follower         481 (1.9)   481 (1.9)   406 (1.9)   406 (1.9) 
 p2 mirror input     93 (3.8)    93 (3.8)    149 (0.7)   149 (0.7) 
@@ -160,13 +171,13 @@ n1                  1123 (0.0)  1123 (0.0)  290 (8.6)    202 (8.7)
 p1 tail             974 (14.6)  909 (14.6)  -122 (10.9)  -184 (7.6)
 p1                  -32 (7.3)   46 (7.3)    1110 (5.5)   1177 (3.8)
 n2 tail             1104 (0.0)  1104 (0.0)  671 (8.8)    670 (8.8) 
-n2                  -37 (0.0)   -37 (0.0)   138 (2.3)    138 (2.3) 
+n2                  88 (0.0)    89 (0.0)    295 (2.3)    295 (2.3) 
 p2 tail             790 (6.6)   790 (6.6)   847 (4.9)    911 (3.2) 
 p2                  156 (0.8)   156 (0.8)   147 (0.6)    135 (0.4) 
 n1 mirror input     272 (4.1)   272 (4.1)   158 (12.7)   158 (12.7)
 n1 follower         474 (4.1)   474 (4.1)   628 (4.0)    629 (4.0) 
-n2 mirror input     353 (1.4)   353 (1.4)   220 (10.4)   220 (10.4)
-n2 follower         353 (1.4)   353 (1.4)   556 (1.4)    557 (1.4) 
+n2 mirror input     196 (1.4)   196 (1.4)   62 (10.4)    61 (10.5) 
+n2 follower         509 (1.4)   509 (1.4)   714 (1.4)    714 (1.4) 
 p1 mirror input     38 (10.5)   38 (10.5)   60 (8.7)     81 (7.0)  
 p1 follower         351 (3.2)   351 (3.2)   325 (3.2)    299 (3.2) 
 p2 mirror input     56 (7.6)    56 (7.6)    81 (5.8)     108 (4.2) 
@@ -196,8 +207,8 @@ p2 tail             9.8          -              5.7         6.6
 p2                  22.0         -              15.8        16.4        
 n1 mirror input     12.7         7.7            9.4         5.7         
 n1 follower         14.2         14.3           9.9         9.9         
-n2 mirror input     18.8         9.5            13.2        7.0         
-n2 follower         13.5         13.6           9.2         9.3         
+n2 mirror input     18.8         9.2            13.1        6.8         
+n2 follower         13.2         13.2           9.0         9.0         
 p1 mirror input     12.4         19.3           7.0         7.8         
 p1 follower         22.5         22.5           15.5        15.5        
 p2 mirror input     14.3         23.5           7.9         9.0         
@@ -215,12 +226,37 @@ The tight branches at the two ends are:
 
 - the p1 mirror input, 38 mV at ff_hot, 1.62 V and 0 V with 10.5 uA,
 - the n1 mirror input, 95 mV at ss_cold and 1.4 V with 10.8 uA,
+- the n2 mirror input, 37 mV at ss_cold and 1.4 V with 8.8 uA, which shares
+  the drop below AVDD with the n2 pair (see Mirror inputs),
 - the p1 turnaround copy, 135 mV at ff_hot, 1.62 V and 0 V,
 - p1 itself, 32 mV into triode at ff_hot, 1.62 V and 0 V (46 mV saturated
   at 0.1 V), because the n-type inputs hold its drain near 0.2 V,
 - the n1 tail, which is at the edge of triode from 0.75 V down at tt. Its
   current falls with the common mode, and the n2 tail follows, because it
   copies the current that flows in n1.
+
+The tables above are schematic operating points (``python3
+benches/sensitivity.py --headroom``). The headroom bench reads the same
+margin on the extracted core for every finger of the four pairs and of the
+n2 and p2 mirror inputs, which it finds by their nets, and prints the worst
+finger of each group (``offset_margin_mv`` is the worse of n2 and p2). With
+the n2 tail off the n2 source floats at a level that leakage sets, 1.18 V in
+the schematic and 1.24 V in the extracted core at ff, 85 C, 1.62 V, so the
+extracted n2 margin at 0.1 V is the smaller one. Worst finger in mV
+(``signoff sim`` of the headroom bench, extracted core):
+
+===============  ===============  ===============  ===========  ===========
+Group            ff_hot 1.62 0.1  ff_hot 1.62 1.4  ss_cold 0.1  ss_cold 1.4
+===============  ===============  ===============  ===========  ===========
+n2               39               299              199          499
+p2               158              149              573          253
+n2 mirror input  191              62               139          41
+p2 mirror input  49               74               92           151
+===============  ===============  ===============  ===========  ===========
+
+The p2 pair keeps at least 149 mV, so its inputs keep VCN. The n2 pair's 39 mV
+at 0.1 V and its input's 41 mV at ss_cold and 1.4 V are the two ends of the
+130 kOhm tap (with the 3 uA follower on VCP the n2 pair had 6.6 mV there).
 
 These margins set the gm/Id of the mirrors. At tt the mirror inputs and
 copies run at gm/Id 6.6 to 10 and the latch diodes at 4.8, against 20.8 for
@@ -267,22 +303,26 @@ measurement's tests hold a stand-in loop with 1 pF on each side of the strip
 and a known loop gain. There the series source alone reads 71.6 and 58.0
 degrees for loops of 52.6 and 36.0 degrees, and the bench reads 52.6 and 36.0.
 
-Before compensation the n2 loops had 31.0 degrees at ff, 85 C, 1.62 V and
-0.1 V on the extracted core. At that supply the n2 pair's gates sit at 1.5 V
-and its sources near 1.16 V, while the n2 input holds the drains at 1.163 V.
-The pair is then left with a few mV across it, its channel loads D, and the
-pole at D comes down to the loop's unity gain. The n2 inputs' regulating
-amplifier now runs 3 uA (XB of input_p_slow at W 3 and L 5, as in the fast
-inputs), which moves that pole about three times higher. XC stays 4 um wide,
-because a wider XC raises D and leaves the pair with even less voltage.
+With the n2 drains on VCP and a 1 uA follower, the n2 loops had 31.0
+degrees at ff, 85 C, 1.62 V and 0.1 V on the extracted core. At that supply
+the n2 pair's gates sit at 1.5 V and its sources float near 1.16 V, while
+the n2 input held the drains at 1.163 V. The pair was then in triode, its
+channel loaded D, and the pole at D came down to the loop's unity gain. A
+3 uA follower bias raised D by XC's larger Vsg (drains at 1.283 V, 58.8
+degrees), but that bias reaches the latches as a floor. The n2 drains now
+take their own reference VCP2 (see Mirror inputs) and the follower is back
+at 1 uA (XB of input_p_slow at W 2 and L 10, its size before the 3 uA
+change).
 
-The tables give the lowest margin of each loop over 0.1, 0.75 and 1.4 V,
-extracted core with schematic neighbours, from ``signoff sim
-signoff/ennbisect.toml stability --corner C --samples 0`` and ``make
-crossings``, run on the tree of the commit "Stability bench by double
-injection; n2 inputs' follower at 3 uA for 1.62 V and 85 C".
+The first table gives the lowest margin of each loop over 0.1, 0.75 and
+1.4 V with VCP2, extracted core with schematic neighbours (``signoff sim
+signoff/ennbisect.toml stability --corner C --at vcm=V --samples 0``, and
+``--at vdd=1.62`` for the last row). The crossings table was made with the
+3 uA follower on the tree of the commit "Stability bench by double
+injection; n2 inputs' follower at 3 uA for 1.62 V and 85 C" (``make
+crossings``) and has not been run again.
 
-.. list-table:: Phase margin at the corners, degrees (extracted core)
+.. list-table:: Phase margin at the corners with VCP2, degrees (extracted core)
    :header-rows: 1
 
    * - Corner
@@ -295,43 +335,43 @@ injection; n2 inputs' follower at 3 uA for 1.62 V and 85 C".
      - xip2a
      - xip2b
    * - tt
-     - 73.0
-     - 72.6
-     - 62.6
-     - 61.4
-     - 69.0
-     - 67.2
-     - 61.9
-     - 61.0
-   * - ss_cold
-     - 75.7
-     - 75.3
-     - 64.7
-     - 63.7
-     - 66.9
-     - 65.2
-     - 61.5
-     - 60.5
-   * - ff_hot
      - 72.0
-     - 71.5
-     - 61.7
-     - 60.5
-     - 70.7
-     - 68.9
-     - 63.6
-     - 63.0
-   * - ff_hot at 1.62 V
-     - 72.3
-     - 71.9
-     - 59.7
-     - 58.8
-     - 71.0
+     - 71.6
+     - 57.3
+     - 57.1
      - 69.2
-     - 63.7
-     - 63.0
+     - 67.3
+     - 61.9
+     - 60.9
+   * - ss_cold
+     - 74.7
+     - 74.4
+     - 60.6
+     - 60.3
+     - 67.1
+     - 65.3
+     - 61.4
+     - 60.4
+   * - ff_hot
+     - 71.0
+     - 70.5
+     - 55.6
+     - 55.5
+     - 70.8
+     - 69.0
+     - 63.6
+     - 62.9
+   * - ff_hot at 1.62 V
+     - 71.4
+     - 70.9
+     - 55.4
+     - 55.2
+     - 71.1
+     - 69.3
+     - 63.6
+     - 62.9
 
-.. list-table:: Phase margin at the crossings, degrees (extracted core)
+.. list-table:: Phase margin at the crossings with the 3 uA follower, degrees (extracted core)
    :header-rows: 1
 
    * - Crossing
@@ -453,14 +493,16 @@ injection; n2 inputs' follower at 3 uA for 1.62 V and 85 C".
      - 61.3
 
 The p-type inputs of the n1 currents have the most margin and the n-type
-inputs of the p2 currents about 60 degrees at every corner. The n2 loops are
-lowest at ss_hot_low_rc (51.5 degrees at 0.1 V), where the n2 pair has the
-least voltage across it. At tt and 0.1 V unity gain lies between 3.4 MHz
+inputs of the p2 currents about 60 degrees at every corner. With VCP2 the n2
+loops are lowest at ff_hot from 0.75 V up (55.2 degrees), where XM carries
+the whole n2 current, and read 66.0 degrees at ff, 85 C, 1.62 V and 0.1 V.
+With the 3 uA follower they were lowest at ss_hot_low_rc (51.5 degrees at
+0.1 V), where the n2 pair had the least voltage across it. At tt and 0.1 V unity gain lies between 3.4 MHz
 (p2) and 23 MHz (p1). The whole turn of phase near 150 kHz that the
 series-source method showed for the n1 loops at 0.1 V does not appear with
 double injection (phase at unity -103 degrees at tt).
 
-The extra 2 uA in each n2 input costs power and clocked window. A first
+The 3 uA follower cost power and clocked window. A first
 version of XB at W 6 and L 10 loaded NBIAS with 0.7 pF more and pushed the
 bias start-up past 500 ns (failure notes). With the final device active power
 at tt rose from 0.397 to 0.417 mW (power bench). The clocked window after the
@@ -474,11 +516,12 @@ latches as a floor three times as large. A 2.5 pF MOS capacitor on each n2 G
 (a pfet of 40 by 12 um, gate on G) instead of the current gave 58.0 degrees
 at ff, 85 C, 1.62 V and 56.0 degrees at fs_hot with the static window
 unchanged, but moved the clocked window after code 63 to 4.86 mV at tt and
-6.80 mV at ss_cold. We keep the current for now, and the choice is taken
-again with the comparator's next cut, which removes the floors from the latch
-paths and must bring the branches back to balance within the high half. The
-drawn core is now 49550 um2 (``signoff run signoff/window_core.toml``, SIGNOFF
-PASS).
+6.80 mV at ss_cold. VCP2 replaces both, and the follower is back at 1 uA.
+With it the clocked window after the step to code 63 reads 4.17 mV at tt,
+5.79 mV at ss_cold and 3.50 mV at ff_hot, and 0.54 mV after code 191 at tt
+(0.46 mV with the 3 uA follower), from ``window_clocked`` with ``--samples
+0`` on the extracted core. The drawn core is now 51030 um2 (``signoff run signoff/window_core.toml``,
+SIGNOFF PASS).
 
 Window under mismatch
 ---------------------
@@ -509,8 +552,8 @@ decisions would claim the input. The nominal width runs from 4.92 to
 6.06 mV, just below 5.0 mV at ss_cold from 0.1 to 0.5 V, where only the p
 pairs conduct and the p2 tail is short of the p1 current.
 
-The present core, drawn and extracted, with the n2 inputs' follower at 3 uA
-(CI run of commit 35e5748, range over 30 samples and sigma, in mV):
+The drawn core with the n2 inputs' follower at 3 uA on VCP (CI run of commit
+35e5748, range over 30 samples and sigma, in mV):
 
 ======  =====================  =====================  =====================
 VCM, V  tt                     ss_cold                ff_hot               
@@ -524,12 +567,32 @@ VCM, V  tt                     ss_cold                ff_hot
 1.4     2.46 to 7.46, 1.32     1.56 to 8.95, 1.89     2.95 to 7.43, 1.20   
 ======  =====================  =====================  =====================
 
-window_width is now missed at every corner: tt -0.65 to 8.76 mV (10 of 210
-outside), ss_cold -3.15 to 9.22 mV (16 outside) and ff_hot 0.61 to 9.09 mV
-(4 outside). window_rails is met at every corner (5.09 mV at worst, ss_cold
-and 0 V). The sigma at 0.1 and 0.3 V grew from 2.7 to 3.3 mV at ss_cold with
-the n2 follower change (mirror loops, above), because that bias reaches the
-latches as a floor.
+There window_width was missed at every corner: tt -0.65 to 8.76 mV (10 of
+210 outside), ss_cold -3.15 to 9.22 mV (16 outside) and ff_hot 0.61 to
+9.09 mV (4 outside). The sigma at 0.1 and 0.3 V grew from 2.7 to 3.3 mV at
+ss_cold with the 3 uA follower, because that bias reaches the latches as a
+floor.
+
+With VCP2 and the n2 follower back at 1 uA (extracted core, ``signoff sim
+signoff/ennbisect.toml window --corner C --at vcm=V --samples 30``):
+
+======  =====================  =====================  =====================
+VCM, V  tt                     ss_cold                ff_hot
+======  =====================  =====================  =====================
+0.1     1.96 to 9.85, 2.20     0.27 to 10.07, 2.68    2.72 to 10.37, 2.06
+0.3     1.92 to 9.81, 2.19     0.26 to 10.03, 2.69    2.69 to 9.93, 1.94
+0.5     2.33 to 9.43, 1.81     0.46 to 9.48, 2.44     2.98 to 9.52, 1.60
+0.7     2.74 to 8.79, 1.44     2.23 to 9.00, 1.60     3.09 to 8.95, 1.39
+0.9     2.79 to 8.61, 1.38     2.44 to 8.87, 1.49     3.08 to 8.78, 1.34
+1.1     2.77 to 8.55, 1.36     1.93 to 9.05, 1.60     3.06 to 8.69, 1.33
+1.4     2.48 to 8.58, 1.40     1.72 to 10.02, 1.90    3.02 to 8.58, 1.31
+======  =====================  =====================  =====================
+
+window_width is met at tt (1.92 to 9.85 mV) and missed at ss_cold (0.26 to
+10.07 mV, 15 of 210 samples low and 3 high) and at ff_hot (2.69 to 10.37 mV,
+one sample high at 0.1 V). The sigma at 0.1 V falls from 3.27 to 2.68 mV at
+ss_cold and from 2.58 to 2.20 mV at tt. window_rails is met at every corner
+(5.09 mV at worst, ss_cold and 0 V, as before).
 
 The share of each device group comes from the sensitivity deck, which puts
 1 mV in series with every gate of the core, one at a time, and scales each
@@ -724,16 +787,16 @@ extracted netlist the strip is found by its two nets.
    * - Figure
      - Value
    * - area
-     - 49550 um2
+     - 51030 um2
    * - DRC, LVS
-     - no violation, 142 devices and 16 ports match
+     - no violation, 143 devices and 16 ports match
    * - wiring
-     - 5487 fF
+     - 5601 fF
    * - VDAC to VHOLD coupling
      - 1.13 fF (1.93 fF before the empty tracks)
    * - width at 0.75 V, tt / ss_cold / ff_hot
-     - 5.75 to 6.04 mV over the three corners (5.82 / 5.71 / 6.01 mV before the
-       n2 follower change, schematic at tt 5.77 mV)
+     - 5.81 to 6.06 mV over the three corners with VCP2 (5.75 to 6.04 mV with
+       the 3 uA n2 follower, schematic at tt 5.77 mV)
    * - width change for 1 mV/mm of gate offset in x / y
      - +5.3 / -0.45 uV (flat copy of the drawn device list at tt)
 

@@ -44,7 +44,7 @@ LANES = [
     "XIP2A.SENSE XIP2B.SENSE", "TN1", "-", "VHOLD - VDAC", "TN2", "LP LM RP RM", "DT1",
     "DTP1A DTP1B", "DT2", "DTP2A_L DTP2A_R DTP2B_L DTP2B_R", "TP1", "GN1A GN1B",
     "XIN1A.SENSE XIN1B.SENSE", "VCP", "DN1A DN1B", "PDB", "GN2A GN2B",
-    "XIN2A.SENSE XIN2B.SENSE", "VPR", "DN2A DN2B", "TP2", "OFFP_P OFFP_M", "PBIAS",
+    "XIN2A.SENSE XIN2B.SENSE", "VPR", "VCP2", "DN2A DN2B", "TP2", "OFFP_P OFFP_M", "PBIAS",
     "AVDD", "CLK", "CLKB", "CLKS", "EQS", "EQ",
 ]
 MATCHED = [group.split() for group in LANES if " " in group]
