@@ -36,27 +36,27 @@ def linked_cosim(lines, folder):
     return result
 
 
-def conversion(header, netlist, folder, vin):
-    title, lines = model_params.bench_lines("convert.sp")
+def conversion(header, netlist, folder, vin, bench="convert", params=(), names=None):
+    title, lines = model_params.bench_lines(f"{bench}.sp")
     body = linked_cosim(lines, folder)
-    model_params.write_deck(folder / "convert.sp", title, body, header, netlist, [("vin", vin)])
+    model_params.write_deck(folder / f"{bench}.sp", title, body, header, netlist, [("vin", vin), *params])
     try:
-        text = model_params.run_ngspice(folder, "convert")
+        text = model_params.run_ngspice(folder, bench)
     except BlockRunError as error:
         raise BlockRunError(f"transistor conversion: {error}") from None
 
-    return conversion_figures(text)
+    return conversion_figures(text, names or CONVERSION_FIGURES)
 
 
 # A conversion that never ends leaves eoc_time unmeasured, and the deck then
 # prints its failing defaults for the others.
-def conversion_figures(text):
+def conversion_figures(text, names=CONVERSION_FIGURES):
     found = model_params.figures(text)
     failed = [name.lower() for name in model_params.failed_measures(text)]
     if others := [name for name in failed if name != "eoc_time"]:
         raise BlockRunError(f"transistor conversion: the measure {others[0]} found nothing")
     printed = {}
-    for name in CONVERSION_FIGURES:
+    for name in names:
         values = found.get(name, [])
         if name == "eoc_time" and not values and "eoc_time" in failed:
             continue
@@ -67,10 +67,10 @@ def conversion_figures(text):
 
 
 # MODEL
-def model_code(model, params, vin, folder):
+def model_code(model, params, vin, folder, *options):
     if not Path(model).exists():
         raise BlockRunError(f"the model runner {model} is not built (make model)")
-    command = ["vvp", "-N", str(model), f"+params={params}", f"+vin={vin}"]
+    command = ["vvp", "-N", str(model), f"+params={params}", f"+vin={vin}", *options]
     log = folder / "model.log"
     try:
         done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,

@@ -217,83 +217,145 @@ def pedestal(header, netlist, folder):
 
 
 # WAKE-UP
-# The model needs the time from PD falling until the comparator decides
-# right. The startup bench's fourth figure is that: the output stages' supply
-# current within 10 % of its final value after PD falls, so the bias, the
-# mirrors, the latches and the output stages have all come up and the latches
-# have resolved. Its bias figure is not: after the wake-up boost the bias
-# overshoots and takes hundreds of ns to settle, while the converter already
-# decides right 100 ns after PD.
+# wake_ns is taken from decisions: the decisions bench's bias, divider, core
+# and output stages wake on one PD with CLK running, and HL and HR are read
+# at each rising edge after PD falls, as the control reads them. VHOLD sits
+# LSB/2 above the R threshold (both high is right) and LSB/2 below the L
+# threshold (both low is right), at the thresholds that the window run found
+# at 0.75 V, near the first decision's code 127. For each side the edge that
+# lies mid-way between the latest wrong and the earliest right decision is
+# put in place by PD's phase against CLK, in one ngspice run: the first run
+# reads the edges 50, 150 and 250 ns after PD, and five more halve the
+# interval to 3.1 ns. wake_ns is the earliest edge from which on every
+# decision read was right, the worse of the two sides.
 #
-# The bench holds VHOLD 50 mV above VDAC, far more drive than a conversion
-# gives. Here VHOLD sits LSB/2 beyond the R threshold (VDAC + LSB/2), the
-# smallest overdrive that a code centre meets, and both latches still
-# resolve high.
-#
-# The bench spends 17 us on a slow supply ramp and long settled stretches.
-# Here each of its phases is shortened (the times below), every time in its
-# control section moving with its phase, for 5 s of CPU instead of 17 s at tt.
-# At the bench's own 50 mV overdrive and with the 100 fF wake-up one-shot the
-# figure read 62.6 ns against 62.4 ns for the whole bench, and 63.4 or 63.9 ns
-# with PD high for 0.5 or 2 us.
-STARTUP_US = {"ramp": 0.2, "pdrise": 0.6, "pdfall": 1.6, "tstop": 2.6}
-WAKE_FIGURE = 3  # bias after the ramp, bias after PD, outputs after the ramp, outputs after PD
+# The run costs about 15 s of CPU at tt, against 4 s for the startup bench's
+# supply current that it replaces, so only the benches whose model goes
+# through a wake-up ask for it. The convert and linearity models start awake
+# at time zero and never read wake_ns.
+WAKE_VCM = 0.75          # V, a threshold row near code 127
+WAKE_RANGE_NS = 250      # the latest edge read
+WAKE_HALVINGS = 5
+WAKE_RESOLUTION_NS = 4
 
 
-def overdriven(netlist_part):
-    levels = [match[1] for line in netlist_part
-              for match in [re.fullmatch(rf"(?i)VDAC\s+vdac\s+0\s+({NUMBER})", line.strip())] if match]
-    holds = [index for index, line in enumerate(netlist_part) if re.match(r"(?i)VHOLD\s+vhold\s", line.strip())]
-    if len(levels) != 1 or len(holds) != 1:
-        raise BlockRunError("the startup bench has no single VDAC level and VHOLD source")
-    result = list(netlist_part)
-    result[holds[0]] = f"VHOLD vhold 0 {{{levels[0]} + vref/512 + vref/512}}"
-    return result
+def wake_control(overdrives, vdd):
+    lines = ["save hl hr"]
+    for side, overdrive in overdrives:
+        need = "gt" if side > 0 else "lt"
+        lines += [
+            f"echo \"side = {side}\"",
+            f"alterparam overdrive = {overdrive:.9g}",
+            "set lo = 0",
+            f"set hi = {WAKE_RANGE_NS}",
+            f"set mid = {WAKE_RANGE_NS}",
+            f"repeat {WAKE_HALVINGS + 1}",
+            "  let phase = 100 - $mid + 100*floor($mid/100)",
+            "  set phase = \"$&phase\"",
+            "  alterparam phase_ns = $phase",
+            "  reset",
+            "  let stop = (51.5 + $phase + $mid)*1e-9",
+            "  tran 0.1n $&stop 0 0.5n",
+            "  let half = " + f"{vdd / 2:.6g}",
+            "  let k = 1",
+            "  set first_right = -1",
+            "  while k*100 - $phase le $mid + 0.01",
+            "    let at = (50.5 + k*100)*1e-9",
+            "    meas tran hl_at find v(hl) at=$&at",
+            "    meas tran hr_at find v(hr) at=$&at",
+            "    let delay = k*100 - $phase",
+            f"    let right = (hl_at {need} half) and (hr_at {need} half)",
+            "    echo \"edge_ns = $&delay\"",
+            "    echo \"right = $&right\"",
+            "    if right",
+            "      if ($first_right lt 0) and (delay gt $lo)",
+            "        set first_right = \"$&delay\"",
+            "      end",
+            "    else",
+            "      set first_right = -1",
+            "      if delay gt $lo",
+            "        set lo = \"$&delay\"",
+            "      end",
+            "    end",
+            "    let k = k + 1",
+            "  end",
+            "  if ($first_right ge 0) and ($first_right lt $hi)",
+            "    set hi = $first_right",
+            "  end",
+            "  let mid = ($lo + $hi)/2",
+            "  set mid = \"$&mid\"",
+            "end",
+        ]
+    return lines
 
 
-def wake(header, netlist, folder):
-    title, lines = bench_lines("startup.sp")
-    bench_us = {}
-    for line in lines:
-        match = re.fullmatch(r"(?i)\.param\s+(\w+)\s*=\s*(\d+(?:\.\d+)?)u\s*", line.strip())
-        if match and match[1].lower() in STARTUP_US:
-            bench_us[match[1].lower()] = float(match[2])
-    if sorted(bench_us) != sorted(STARTUP_US):
-        raise BlockRunError("the startup bench does not set ramp, pdrise, pdfall and tstop in us")
-    phases = [(bench_us[name], STARTUP_US[name]) for name in STARTUP_US]
+def decisions_after_pd(text):
+    """(side, edge delay in ns, right) of every edge read, in the order printed."""
+    rows, side = [], None
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match[1], float(match[2])
+        if name == "side":
+            side = value
+        elif name == "edge_ns":
+            if side is None:
+                raise BlockRunError("decisions: an edge was printed before its side")
+            rows.append([side, value, None])
+        elif name == "right":
+            if not rows or rows[-1][2] is not None or value not in (0, 1):
+                raise BlockRunError(f"decisions: a decision of {value:g} without its edge")
+            rows[-1][2] = value == 1
+    if not rows or any(right is None for *_, right in rows):
+        raise BlockRunError("decisions: an edge was printed without its decision")
+    return [tuple(row) for row in rows]
 
-    # Times before the ramp's end stay as they are: the 0.1 us band is a
-    # duration, and the 1 us start of the ramp check bears only on the
-    # ramp figures.
-    def shortened(match):
-        value = float(match[1])
-        if value < phases[0][0]:
-            return match[0]
-        for (start, new_start), (end, new_end) in zip(phases, phases[1:]):
-            if start <= value <= end:
-                return f"{new_start + (value - start) * (new_end - new_start) / (end - start):.6g}u"
-        raise BlockRunError(f"the startup bench has a time of {match[0]} after its end")
 
-    netlist_part, control = control_split(lines)
-    netlist_part = overdriven(netlist_part)
-    control = [re.sub(r"(?<![\w.$&])(\d+(?:\.\d+)?)u\b", shortened, line) for line in control]
-    params = [(name, f"{value:g}u") for name, value in STARTUP_US.items()]
-    write_deck(folder / "startup.sp", title, [*netlist_part, ".control", *control, ".endc"],
-               header, netlist, params)
-    found = checked(run_ngspice(folder, "startup"), "startup")
+def wake_from_decisions(rows):
+    """The earliest edge from which on every decision read was right, the worse side."""
+    worst = None
+    for side in sorted({side for side, *_ in rows}):
+        edges = [(delay, right) for where, delay, right in rows if where == side]
+        wrong = [delay for delay, right in edges if not right]
+        latest_wrong = max(wrong, default=0.0)
+        right = [delay for delay, right in edges if right and delay > latest_wrong]
+        if not right:
+            raise BlockRunError(f"decisions: no right decision after {latest_wrong:g} ns on side {side:g}")
+        earliest = min(right)
+        if earliest - latest_wrong > WAKE_RESOLUTION_NS and wrong:
+            raise BlockRunError(f"decisions: side {side:g} is right from {earliest:g} ns and wrong at "
+                                f"{latest_wrong:g} ns, wider than {WAKE_RESOLUTION_NS} ns")
+        worst = earliest if worst is None else max(worst, earliest)
+    if len({side for side, *_ in rows}) != 2:
+        raise BlockRunError("decisions: the run did not read both sides")
+    return worst
 
-    times_ns = found.get("time_ns", [])
-    if len(times_ns) != 4:
-        raise BlockRunError(f"startup printed {len(times_ns)} values of time_ns, expected four")
-    # 1e6 ns stands for a current that never settled
-    if not 0 <= times_ns[WAKE_FIGURE] < 1e6:
-        raise BlockRunError(f"startup: the output stages did not settle after PD ({times_ns[WAKE_FIGURE]} ns)")
-    return times_ns[WAKE_FIGURE]
+
+def wake(header, netlist, folder, rows):
+    centre = [row for row in rows if abs(row[0] - WAKE_VCM) < 1e-9]
+    if len(centre) != 1:
+        raise BlockRunError(f"no single threshold row at {WAKE_VCM} V for the wake-up run")
+    _, left, right = centre[0]
+    lsb = header_value(header, "vref") / 256
+    overdrives = [(1, right + lsb / 2), (-1, left - lsb / 2)]
+
+    title, lines = bench_lines("decisions.sp")
+    netlist_part, _ = control_split(lines)
+    control = wake_control(overdrives, header_value(header, "vdd"))
+    write_deck(folder / "decisions.sp", title, [*netlist_part, ".control", *control, ".endc"],
+               header, netlist, [("vcm", WAKE_VCM)])
+    text = run_ngspice(folder, "decisions")
+    checked(text, "decisions")
+    return wake_from_decisions(decisions_after_pd(text))
 
 
 # PARAMETER FILE
-def write_params(header, netlist, folder):
-    """Runs the block runs in folder and writes folder/model.params. Returns its path."""
+def write_params(header, netlist, folder, wake_up=False):
+    """Runs the block runs in folder and writes folder/model.params. Returns its path.
+
+    wake_ns is measured and written only with wake_up set.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -301,7 +363,7 @@ def write_params(header, netlist, folder):
     rows = thresholds(header, netlist, folder)
     offset, weights = dac(header, netlist, folder)
     levels = pedestal(header, netlist, folder)
-    wake_ns = wake(header, netlist, folder)
+    wake_ns = wake(header, netlist, folder, rows) if wake_up else None
 
     title = (header.read_text().splitlines() or [""])[0]
     corner = f" at {title.lstrip('* ').strip()}" if title.startswith("*") else ""
@@ -309,7 +371,8 @@ def write_params(header, netlist, folder):
     lines += [f"dac_weight {bit} {weight:.9g}" for bit, weight in enumerate(weights)]
     lines += [f"pedestal {vin:.9g} {value:.9g}" for vin, value in levels]
     lines += [f"threshold {vcm:.9g} {left:.9g} {right:.9g}" for vcm, left, right in rows]
-    lines.append(f"wake_ns {wake_ns:.9g}")
+    if wake_up:
+        lines.append(f"wake_ns {wake_ns:.9g}")
     path = folder / "model.params"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -320,9 +383,10 @@ def main():
     parser.add_argument("header", type=Path, help="models, temperature and parameters, as $SIGNOFF_HEADER")
     parser.add_argument("netlist", type=Path, help="the cells, as $SIGNOFF_NETLIST")
     parser.add_argument("folder", type=Path, help="where the runs and model.params go")
+    parser.add_argument("--wake-up", action="store_true", help="also measure wake_ns")
     arguments = parser.parse_args()
     try:
-        path = write_params(arguments.header, arguments.netlist, arguments.folder)
+        path = write_params(arguments.header, arguments.netlist, arguments.folder, arguments.wake_up)
     except BlockRunError as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1

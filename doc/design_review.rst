@@ -373,3 +373,113 @@ the comparator and to the drawn DAC, and are not covered yet.
        commit and day.
      - ``python3 doc/results.py --self-test`` in ``make test`` (a run
        folder in ``tests/cases/results`` and three broken copies of it).
+
+Review of the abort, loop and wake-up work
+------------------------------------------
+
+The landed repairs of DR20 to DR24 were read and run by a reviewer who had the
+specification, the plan and the project, with short transistor runs and
+gate-level testbenches of its own, and conversions between the locked levels.
+DR28, DR30 and DR32 are repaired. DR29 is repaired and its row is met. DR31's
+new row is built and missed. DR33 and DR34 belong to the comparator's
+recovery after the first step and to the transfer curve on transistors, and
+are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 8 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR28
+     - The abort still races a decision edge
+     - D and EOC loaded on ``finish``, which read HL and HR directly, while
+       the abort reached BUSY through two flops. With HR clamped 0.2 ns
+       after PD and HL 0.4 ns after, PD 0.3 to 0.4 ns before the first
+       decision edge gave EOC with D = 127 on the mapped netlist.
+     - serious
+     - PD itself blocks ``finish``, the result load and the register
+       update, and the SDC declares PD asynchronous. PD then reached D[0]
+       0.63 ns after HR on the routed control at the slow corner, while the
+       output stages clamped 0.37 ns after PD at ff_hot, so the output
+       stages' PD inverter was slowed to hold HL and HR for 1.77 ns or
+       more.
+     - The control testbench's race case (PD 0 to 2 ns before decisions 1,
+       4 and 8 in 0.1 ns steps, each clamp first, 294 trials) on the RTL,
+       the mapped and the routed netlist; the rows output_clamp (clamp
+       bench, at least 1.5 ns) and flow_pd_lag (PD's lag behind HL and HR at
+       the result flops on the routed control, at most 1 ns); pd_abort.
+   * - DR29
+     - The model's wake-up time is not taken from decisions
+     - wake_ns came from the output stages' supply current with CLK held
+       low. At ss_cold, PD 49 ns after a rising edge and 0.75 V, the
+       transistors gave 129 and the model 126.
+     - serious
+     - wake_ns is the earliest decision edge after PD from which HL and HR
+       are right at LSB/2 of overdrive on either side, with the bias, the
+       divider, the core and the output stages waking on one PD and CLK
+       running, found by bisection on PD's phase to 3.1 ns. The model takes
+       a decision at an edge at least wake_ns after PD and keeps earlier
+       ones clamped. The convert runs no longer measure it, since their
+       model starts awake.
+     - The row model_wakeup (wakeup_model bench: the model against the
+       transistors in the same run at phases 2, 50 and 98 ns and 0,
+       0.744141, 0.75 and 1.494141 V, at every corner), and the model's own
+       tests of the wake boundary.
+   * - DR30
+     - The n2 pair's loop margin rests on about 100 mV of drain-source
+       voltage
+     - The n2 drains sat one VCP drop (0.4 V) below AVDD, and with the
+       1 uA follower the pair was in triode at ff, 85 C, 1.62 V and 0.1 V.
+       The 3 uA follower that restored the margin widened the window's
+       spread at ss_cold to -3.15 mV.
+     - serious
+     - The n2 inputs take their own tap of the replica (130 kOhm below
+       AVDD, VCP2), and their followers are back at 1 uA. The comment on
+       XC now says that a wider XC lowers D.
+     - The rows pair_headroom_low_supply and pair_headroom_cold (headroom
+       bench, every n2 and p2 finger, at least 25 mV), mirror_stability and
+       mirror_stability_low_supply, and window_width.
+   * - DR31
+     - divider_wake cannot be met as defined
+     - With the core waking, an ideal clamp of the p2 tail still left
+       449 ns, and with CLK running the taps are kicked past 1 % every
+       clock.
+     - minor
+     - The row stays listed with that analysis. The figure the converter
+       needs is added.
+     - The rows divider_decisions and divider_decisions_low_supply
+       (decisions bench, at most 5 % of LSB/2). They are missed (142 to
+       329 %) and listed.
+   * - DR32
+     - The results stamp names a commit that the run was not made from
+     - ``doc/results.py`` stamped the checkout's HEAD when the tables were
+       written.
+     - minor
+     - CI records the commit and a clean-tree mark before the sign-off and
+       puts the record into each run's folder after it. The generator
+       refuses a run without it, from a changed tree, or older than it.
+     - ``python3 doc/results.py --self-test`` in ``make test`` (four broken
+       stamps in ``tests/cases/results``).
+   * - DR33
+     - Code 64 is narrow after the follower change
+     - Between the locked levels, 64.55 LSB converted to 63 at ss_cold.
+       With the n2 tap, 64.7 and 64.85 LSB still convert to 63 at ss_cold
+       (plain convert deck, extracted core).
+     - serious
+     - The comparator's recovery after the first step.
+     - Not covered yet. It stands in the pending list as
+       code_between_levels.
+   * - DR34
+     - The model's linearity is not the converter's
+     - Transitions found by bisection on transistors at tt gave INL from
+       -0.26 to +0.91 LSB and code 64 0.39 LSB wide, against the model's
+       0.037 LSB.
+     - serious
+     - Rows on transistor transitions, and a model that carries what moves
+       them.
+     - Not covered yet.

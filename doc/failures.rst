@@ -595,3 +595,87 @@ same 3 uA with a quarter of the gate, less than the 1 uA device of W 2 and
 L 10 had. The startup bench gives 361.8 ns (tt), 381.6 ns (ss_cold) and
 358.9 ns (ff_hot), and the n2 loops keep 58.8 degrees at ff, 85 C, 1.62 V
 (extracted core).
+
+PD abort racing a decision edge
+-------------------------------
+
+The control loaded D and EOC on ``finish``, which read HL and HR directly,
+while an abort reached BUSY only through the set of pd_hold and the reset of
+BUSY, two flop delays. The output stages clamp HL and HR low on separate
+paths, so when PD rose just before a rising edge a pair clamped on one side
+read as found, and a clamped top-code decision read as 254. In the control
+testbench with HR clamped 0.2 ns after PD and HL 0.4 ns after, and the
+reverse, 40 of 294 trials failed on the mapped and on the routed netlist (EOC
+with D = 127, 239 or 254).
+
+Fix: PD itself blocks ``finish``, the result load and the register update,
+and the SDC declares PD asynchronous. All 294 trials then end in an abort or
+the right code on the RTL, the mapped and the routed netlist.
+
+The block holds only if PD reaches the result flops before the clamped
+decisions do. On the routed control PD arrived at D[0] 0.63 ns after HR at
+the slow corner (through the top-code logic) and 0.18 ns after at the fast
+corner, while the output stages clamped HL and HR 0.37 ns after PD at ff_hot
+(clamp bench, schematic). The unit-delay gate runs cannot show this, because
+the kit's functional models give logic gates no delay. The PD inverter's pull
+-down in each output stage is now L 2 instead of L 0.15, which holds HL and
+HR for 1.77 ns after PD at ff_hot and 2.88 ns at ss_cold. The rows
+output_clamp (at least 1.5 ns) and flow_pd_lag (at most 1 ns) keep the two
+sides apart.
+
+n2 tap sized on the schematic
+-----------------------------
+
+With the n2 drains on their own tap of the replica, a 140 kOhm upper resistor
+gave the n2 pair 67 mV of saturation margin at ff, 85 C, 1.62 V and 0.1 V in
+the schematic, but 18 mV on the extracted core. With its tail off at that
+common mode the pair's source floats at a level set by leakage, 1.18 V in the
+schematic and 1.24 V extracted.
+
+Fix: the tap was sized with the headroom bench on the extracted core. No fixed
+drop gives both the n2 pair (0.1 V, ff, 85 C, 1.62 V) and its input device XM
+(1.4 V, ss_cold) 50 mV, because about 80 mV is shared between them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Upper resistor
+     - n2 pair, ff, 1.62 V, 0.1 V
+     - XM, ss_cold, 1.4 V
+   * - 120 kOhm
+     - 61 mV
+     - 24 mV
+   * - 130 kOhm (kept)
+     - 39 mV
+     - 41 mV
+   * - 140 kOhm
+     - 18 mV
+     - 58 mV
+
+The rows pair_headroom_low_supply and pair_headroom_cold hold 25 mV. A drop
+that follows the n2 tail current, or a wider XM with its copies, would give
+more and was not tried.
+
+Offset taps at the first conversion after PD
+--------------------------------------------
+
+With CLK running and the core, the bias and the divider waking together, the
+LSB/2 taps lie 142 % (ss_cold) to 329 % (ff_hot) of LSB/2 away from their
+settled values within the low halves before the decisions of the first
+conversion (decisions bench, extracted core). At tt the p pair's difference
+falls from +2.6 mV to -4.5 mV over the conversion and returns about 760 ns
+after PD. The cause is the one that divider_wake records: the p2 tail floats
+near AVDD in power-down, and the offset pairs' gate charge kicks the taps on
+wake. On transistors the first code after wake-up is one LSB off at 0.744 and
+0.75 V at every corner, while the model, which has no tap error, gives the
+ideal code. That agrees with the tap error but does not prove it. No fix is
+made yet, and divider_decisions stands in the pending list.
+
+Model outputs left clamped after a short PD pulse
+-------------------------------------------------
+
+The first version of the model's release of HL and HR waited on PD. On a PD
+edge it could start before wake_time had been updated and then wait 1e30 ns,
+which left the outputs clamped after short PD pulses, and the control
+testbench gave 369 failures. The release now waits on wake_time, and every
+test passes.

@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 RUNNER = "build/model/ennbisect_model.vvp"
@@ -10,8 +11,8 @@ LSB = 1.5 / 256
 JOBS = 2
 
 
-def convert(params, vin):
-    run = subprocess.run(["vvp", "-N", RUNNER, f"+params={params}", f"+vin={vin!r}"],
+def convert(params, vin, *options):
+    run = subprocess.run(["vvp", "-N", RUNNER, f"+params={params}", f"+vin={vin!r}", *options],
                          capture_output=True, text=True, timeout=60)
     codes = re.findall(r"^model_code = (\d+)$", run.stdout, re.M)
     return run.returncode, codes, run.stdout + run.stderr
@@ -62,10 +63,31 @@ def main():
             failures.append(f"{name} at {vin:.9f} V: expected {expected}, got {codes} (exit {status})")
     print(f"parameter cases: {len(wrong)}")
 
+    # WAKE-UP
+    # PD falls 2 or 98 ns after a rising edge, and the first decision is read
+    # 198 or 202 ns later. It is the latches' from wake_ns at that delay on and
+    # the clamp's 1 ns short of it, so 128 LSB converts to 126 (the clamp says
+    # below code 127 at the first decision).
+    wakes = [
+        (198, 2, 128), (199, 2, 126), (202, 98, 128), (203, 98, 126), (0, 50, 128),
+    ]
+    scratch = Path("build/model/check")
+    scratch.mkdir(parents=True, exist_ok=True)
+    ideal_text = Path(ideal).read_text()
+    for wake_ns, phase, expected in wakes:
+        params = scratch / f"wake_{wake_ns}.params"
+        params.write_text(re.sub(r"(?m)^wake_ns .*$", f"wake_ns {wake_ns}", ideal_text))
+        status, codes, log = convert(params, 128 * LSB, f"+wake_phase={phase}")
+        if status != 0 or codes != [str(expected)]:
+            failures.append(f"wake_ns {wake_ns} at phase {phase}: expected {expected}, got {codes} (exit {status})")
+    status, codes, log = convert(f"{CASES}/model_missing_wake.params", 128 * LSB)
+    if status != 0 or codes != ["128"]:
+        failures.append(f"without wake_ns and PD low throughout: expected 128, got {codes} (exit {status})")
+    print(f"wake-up cases: {len(wakes) + 1}")
+
     # BROKEN PARAMETER FILES
     broken = {
         "model_missing_weight.params": "dac_weight 5 is missing",
-        "model_missing_wake.params": "wake_ns is missing",
         "model_bad_number.params": "'1.5V' is not a number",
         "model_unknown_item.params": "unknown item 'gain'",
         "model_rows_out_of_order.params": "increasing order",
@@ -78,10 +100,13 @@ def main():
         status, codes, log = convert(f"{CASES}/{name}", 0.75)
         if status == 0 or codes or message not in log:
             failures.append(f"{name}: expected a stop with '{message}', got exit {status}, {codes}")
+    status, codes, log = convert(f"{CASES}/model_missing_wake.params", 0.75, "+wake_phase=2")
+    if status == 0 or codes or "wake_ns is missing" not in log:
+        failures.append(f"model_missing_wake.params through a wake-up: expected a stop, got exit {status}, {codes}")
     run = subprocess.run(["vvp", "-N", RUNNER, "+vin=0.75"], capture_output=True, text=True, timeout=60)
     if run.returncode == 0 or "model_code" in run.stdout:
         failures.append("a run without +params did not stop")
-    print(f"broken files: {len(broken) + 1}")
+    print(f"broken files: {len(broken) + 2}")
 
     for failure in failures:
         print("FAIL", failure)

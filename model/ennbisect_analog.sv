@@ -19,6 +19,7 @@ module ennbisect_analog #(
     // figure, and short enough that a control sampling late reads unknowns.
     localparam realtime HOLD_NS = 5.0;
 
+    localparam realtime NEVER = 1.0e30;
     localparam int ROWS = 64;       // most rows of a curve
     localparam int PEDESTAL = 0;    // VHOLD - VIN over VIN
     localparam int LEFT = 1;        // L threshold over VDAC
@@ -33,7 +34,9 @@ module ennbisect_analog #(
 
     real VHOLD, VDAC;
     real difference, left, right;
-    realtime wake_time;             // decisions hold from here on
+    realtime wake_time;             // outputs released from here on
+    bit  wake_given = 1'b0;         // wake_ns read
+    logic awake = 1'b1;
     logic latch_l = 1'b0;           // last decisions
     logic latch_r = 1'b0;
     logic equalized = 1'b0;         // latches shorted while CLK is high
@@ -68,28 +71,48 @@ module ennbisect_analog #(
     end
 
     // WAKE-UP
-    // The bias, the offset divider and the comparator need wake_ns after PD
-    // falls, and the latches stay clamped low until then. A PD that is low
-    // from time zero counts as awake, as in the operating point that the
-    // decks start from.
+    // wake_ns is the block run's figure: a decision read at a rising edge of
+    // CLK that comes wake_ns or more after PD falls is right, and one read
+    // earlier is the clamp's. So the latches decide at every falling edge
+    // once PD is low, and the outputs stay low until wake_ns after PD fell. A
+    // PD that is low from time zero counts as awake, as in the operating
+    // point that the decks start from. Only a run through a wake-up needs
+    // wake_ns.
     initial wake_time = 0.0;
 
     always @(PD) begin
         latch_l = 1'b0;
         latch_r = 1'b0;
         equalized = 1'b0;
-        wake_time = (PD === 1'b0) ? $realtime + wake_ns : 1.0e30;
+        if (PD === 1'b0 && !wake_given)
+            fail($sformatf("wake_ns is missing, and PD fell at %0.1f ns", $realtime));
+        wake_time = (PD === 1'b0) ? $realtime + wake_ns : NEVER;
+        awake = 1'b0;
     end
+
+    // The outputs are released 10 ps early, so that a rising edge exactly
+    // wake_ns after PD reads the latches and does not race the release. The
+    // wait reads wake_time and not PD, so that it never starts on a PD edge
+    // before the block above has moved wake_time.
+    always begin
+        wait (!awake && wake_time < NEVER);
+        #(time_to(wake_time - 0.01));
+        awake = (PD === 1'b0 && $realtime >= wake_time - 0.011);
+    end
+
+    function automatic real time_to(input realtime moment);
+        return (moment > $realtime) ? moment - $realtime : 0.0;
+    endfunction
 
     // WINDOW CORE
     // The offset divider's taps set the L and R thresholds, which are given
     // as VHOLD - VDAC at the DAC's level.
     always @(posedge CLK)
-        if ($realtime >= wake_time)
+        if (PD === 1'b0)
             equalized <= #(HOLD_NS) 1'b1;
 
     always @(negedge CLK)
-        if ($realtime >= wake_time) begin
+        if (PD === 1'b0) begin
             difference = VHOLD - VDAC;
             left  = interpolate(LEFT, VDAC);
             right = interpolate(RIGHT, VDAC);
@@ -99,9 +122,10 @@ module ennbisect_analog #(
         end
 
     // OUTPUT STAGES
-    // Low in power-down, unknown while the latches are equalized.
-    always @* begin
-        if (PD !== 1'b0)
+    // Low in power-down and until wake_ns after it, unknown while the
+    // latches are equalized.
+    always_comb begin
+        if (PD !== 1'b0 || !awake)
             {HL, HR} = 2'b00;
         else if (equalized)
             {HL, HR} = 2'bxx;
@@ -191,8 +215,7 @@ module ennbisect_analog #(
             fail("vref is missing");
         if (!seen_offset)
             fail("dac_offset is missing");
-        if (!seen_wake)
-            fail("wake_ns is missing");
+        wake_given = seen_wake;
         for (int bit_index = 0; bit_index < 8; bit_index++)
             if (!weight_seen[bit_index])
                 fail($sformatf("dac_weight %0d is missing", bit_index));

@@ -6,6 +6,8 @@ module ennbisect_model;
     localparam realtime PERIOD = 100.0;
     localparam realtime FRAME  = 1200.0;   // one conversion, from the reset pulse on
     localparam realtime LAST   = 1150.0;   // end of the convert bench's transient
+    localparam realtime WAKE_EDGE = 450.5; // rising edge that the wake-up bench's phase counts from
+    localparam realtime WAKE_LAST = 1650.0; // end of the wake-up bench's transient
 
     logic       CLK = 1'b1;
     logic       RST_N = 1'b1;
@@ -62,15 +64,47 @@ module ennbisect_model;
         #(start + FRAME - $realtime);
     endtask
 
+    // WAKE-UP
+    // The wake-up bench's sequence: PD high from time zero, RST_N low from 5.5
+    // to 20.5 ns, VIN at the level throughout, and PD falling as START rises,
+    // phase ns after the rising edge at 450.5 ns. START falls 150 ns later.
+    task automatic wake_up(input real level, input real phase, output int code);
+        PD = 1'b1;
+        VIN = level;
+        #5.5 RST_N = 1'b0;
+        #15.0 RST_N = 1'b1;
+        #(WAKE_EDGE + phase - $realtime);
+        PD = 1'b0;
+        START = 1'b1;
+        #150.0 START = 1'b0;
+
+        while (EOC !== 1'b1 && $realtime < WAKE_LAST)
+            #1.0;
+        if (EOC !== 1'b1)
+            $fatal(1, "model: the wake-up at %0.6f V, phase %0.1f ns, did not end by %0.0f ns",
+                   level, phase, WAKE_LAST);
+        if ($isunknown(D))
+            $fatal(1, "model: the wake-up at %0.6f V gave an unknown code", level);
+        code = int'(D);
+    endtask
+
     // RUNS
-    // +vin=V gives one conversion. +ramp=N converts N + 1 levels from 0 to
-    // VREF, or from +from=V to +to=V, and prints each level with its code.
+    // +vin=V gives one conversion, or with +wake_phase=NS one conversion
+    // after a wake-up. +ramp=N converts N + 1 levels from 0 to VREF, or from
+    // +from=V to +to=V, and prints each level with its code.
     initial begin
-        real level, low, high;
+        real level, low, high, phase;
         int code, levels;
 
         wait (analog.ready);
-        if ($value$plusargs("ramp=%d", levels)) begin
+        if ($value$plusargs("wake_phase=%f", phase)) begin
+            if (!$value$plusargs("vin=%f", level))
+                $fatal(1, "model: +wake_phase needs +vin=V");
+            if (phase < 0.0 || phase >= PERIOD)
+                $fatal(1, "model: +wake_phase must lie within one clock period");
+            wake_up(level, phase, code);
+            $display("model_code = %0d", code);
+        end else if ($value$plusargs("ramp=%d", levels)) begin
             low = 0.0;
             high = analog.vref;
             void'($value$plusargs("from=%f", low));

@@ -100,6 +100,12 @@ def read_params(path):
     return rows
 
 
+def no_param(keyword):
+    def check(rows):
+        return f"got {keyword} rows {rows[keyword]} expected none" if keyword in rows else None
+    return check
+
+
 def param_rows(keyword, expected, tolerance):
     # every row of the keyword, in order, each value within tolerance
     def check(rows):
@@ -226,8 +232,23 @@ def block_params(bit3_gain=1, pedestal=0.5e-3):
         param_rows("dac_weight", weights, 20e-6),
         param_rows("pedestal", [(0.0, pedestal), (1.5, pedestal)], 20e-6),
         param_rows("threshold", [(vcm, -2e-3, 4e-3) for vcm in (0.0, 0.1, 0.75, 1.4, 1.5)], 0.1e-3),
-        param_rows("wake_ns", [(100.5,)], 3),
+        no_param("wake_ns"),
     ]
+
+
+# The wake-up run finds the earliest edge from which every decision was right
+# within 3.125 ns above the time at which the stand-in's OUT crosses VDD/2,
+# tau*ln(2) after PD (the lag of PD's 1 ns edge is that of a step at its
+# middle) and 0.35 ns for the output's own 1 kOhm and 0.5 pF.
+def wake_edge_ns(tau_ns):
+    return tau_ns * math.log(2) + 0.35 + 3.125 / 2
+
+
+# The taps' error in the low half before the first decision, from 1 ns after
+# CLK falls, PD 49 ns after the rising edge at 50.5 ns: the worst of the
+# bench's three phases.
+def first_decision_error_pct(tau_ns):
+    return 100 * math.exp(-((250.5 - 49) - (50.5 + 49)) / tau_ns)
 
 
 POWER_MW = (VDD ** 2 / 3.6e3 + VREF ** 2 / (15e3 + 10)) * 1e3
@@ -245,9 +266,10 @@ Case = namedtuple("Case", "name bench standin subckt params checks refused param
 
 ADC = "adc_standin.spice"
 WINDOW = "window_standin.spice"
-# The startup block run reads the bias's start-up devices, so the bias comes
-# from the startup stand-in and not from the window stand-in.
+# The bias comes from the startup stand-in, ahead of the window stand-in's.
+# The wake-up run's output stages come ahead of all of them.
 BLOCKS = ("blocks_standin.spice", "bench_devices_standin.spice", "startup_standin.spice")
+WAKE_BLOCKS = ("wake_outputs_standin.spice", *BLOCKS)
 
 CASES = [
     # The stand-in's DAC offset and pedestal stay well inside its window, and
@@ -274,8 +296,8 @@ CASES = [
          params={"vin": 0.75, "block_bit3_gain": 2, "block_pedestal": -1e-3},
          checks=[printed("ended", 1), printed("model_code", 1)],
          param_checks=block_params(bit3_gain=2, pedestal=-1e-3)),
-    # Without the bench devices the hold and startup runs print nothing, and
-    # convert must fail after printing the transistor conversion.
+    # Without the bench devices the hold run prints nothing, and convert must
+    # fail after printing the transistor conversion.
     Case("convert_no_bench_devices", "convert", BLOCKS[:1], params={"vin": 0.45},
          checks=[near("code", 77, 0), printed("model_code", 0)], refused=True),
 
@@ -329,6 +351,15 @@ CASES = [
     Case("window_no_right", "window", WINDOW, "window_standin", params={"window_right": 0.2},
          checks=[near("width_mv", -998, 1, count=None)]),
 
+    # The first of the two outputs to fall gives the figure in either order.
+    Case("clamp_l_first", "clamp", "clamp_standin.spice", "clamp_core",
+         checks=[near("hold_ns", math.log(2) / 0.5, 0.02)]),
+    Case("clamp_r_first", "clamp", "clamp_standin.spice", "clamp_core",
+         params={"clamp_l": 0.25, "clamp_r": 0.5}, checks=[near("hold_ns", math.log(2) / 0.5, 0.02)]),
+    # HR low before PD rises
+    Case("clamp_low_before", "clamp", "clamp_standin.spice", "clamp_core",
+         params={"clamp_r": -0.25}, checks=[near("hold_ns", -1, 0)]),
+
     # after the ramp, then after PD
     Case("startup_leg", "startup", "startup_standin.spice", "startup_load",
          checks=[in_order("start_na", [500, 2000], 0.01), in_order("leg_na", [125, 1125], 0.01)]),
@@ -351,10 +382,55 @@ CASES = [
     Case("divider_dead_tap", "divider", "divider_standin.spice", "divider_load",
          params={"divider_half_p": 0}, checks=[near("wake_ns", 1e6, 0), near("lsb_half_p_mv", 0, 0.001)]),
 
+    # PD falls 49 ns after a rising edge, the worst of the three phases, and
+    # the slower pair sets the figure in either order.
+    Case("decisions_n_slower", "decisions", "decisions_standin.spice", "decisions_load",
+         checks=[near("tap_error_pct", first_decision_error_pct(30), 0.05)]),
+    Case("decisions_p_slower", "decisions", "decisions_standin.spice", "decisions_load",
+         params={"decisions_tau_n": 10e-9, "decisions_tau_p": 30e-9},
+         checks=[near("tap_error_pct", first_decision_error_pct(30), 0.05)]),
+    # a late decision worse than the first
+    Case("decisions_late_bump", "decisions", "decisions_standin.spice", "decisions_load",
+         params={"decisions_bump": 0.05},
+         checks=[near("tap_error_pct", 5.0, 0.02)]),
+    Case("decisions_dead_tap", "decisions", "decisions_standin.spice", "decisions_load",
+         params={"decisions_half_p": 0}, checks=[near("tap_error_pct", 1e3, 0)]),
+
+    # The late release makes the R side the worse one, and the glitch the L
+    # side. The model, given wake_ns, must convert as the stand-ins do.
+    Case("wakeup_model_release", "wakeup_model", WAKE_BLOCKS, params={"vin": 0.75, "phase_ns": 50},
+         checks=[near("code", 128, 0), near("model_code", 128, 0), near("model_diff", 0, 0)],
+         param_checks=[param_rows("wake_ns", [(wake_edge_ns(100),)], 1.6)]),
+    Case("wakeup_model_glitch", "wakeup_model", WAKE_BLOCKS,
+         params={"vin": 0.75, "phase_ns": 50, "wake_release_tau": 20e-9, "wake_glitch_tau": 100e-9},
+         checks=[near("model_diff", 0, 0)],
+         param_checks=[param_rows("wake_ns", [(wake_edge_ns(100),)], 1.6)]),
+    # released 693 ns after PD, later than any edge the run reads
+    Case("wakeup_model_never_right", "wakeup_model", WAKE_BLOCKS,
+         params={"vin": 0.75, "phase_ns": 50, "wake_release_tau": 1e-6},
+         checks=[printed("model_code", 0)], refused=True),
+
     Case("stability_loops", "stability", "loops_standin.spice", checks=loop_checks()),
     Case("stability_flat", "stability", "loops_flat_standin.spice", checks=loop_checks()),
     Case("stability_no_strip", "stability", "loops_no_strip_standin.spice",
          checks=[printed("phase_margin_deg", 0)], refused=True),
+
+    # n2 side B, drawn the other way round, is the worse side in the first
+    # case, and side A and then p2 in the second. The p2 inputs sit in triode.
+    Case("headroom_n2_worst", "headroom", "headroom_standin.spice", params={"vcm": 0.75},
+         checks=[near("n2_margin_mv", 50, 1), near("p2_margin_mv", 100, 1),
+                 near("offset_margin_mv", 50, 1), near("n1_margin_mv", 150, 1),
+                 near("p1_margin_mv", 150, 1), near("n2_input_margin_mv", 200, 1),
+                 near("p2_input_margin_mv", -200, 1)]),
+    Case("headroom_p2_worst", "headroom", "headroom_standin.spice",
+         params={"vcm": 0.75, "headroom_dn2a": 1.25, "headroom_dn2b": 1.3, "headroom_dp2a": 0.27},
+         checks=[near("n2_margin_mv", 50, 1), near("p2_margin_mv", 30, 1),
+                 near("offset_margin_mv", 30, 1), near("n2_input_margin_mv", 200, 1)]),
+    Case("headroom_no_fingers", "headroom", "loops_flat_standin.spice", params={"vcm": 0.75},
+         checks=[printed("offset_margin_mv", 0)], refused=True),
+    # no common mode, so no operating point
+    Case("headroom_no_common_mode", "headroom", "headroom_standin.spice",
+         checks=[printed("offset_margin_mv", 0)], refused=True),
 ]
 
 
@@ -423,7 +499,7 @@ def command_run(case, benches, folder, init_dir, model):
     environment.update({f"SIGNOFF_{name.upper()}": str(value)
                         for name, value in (case.params or {}).items()})
     command = [sys.executable, str(benches / f"{case.bench}.py")]
-    if case.bench == "convert":
+    if case.bench in ("convert", "wakeup_model"):
         command += ["--model", str(model)]
     return command, ROOT, environment
 
@@ -513,7 +589,7 @@ def main():
         if arguments.cases and case.name not in arguments.cases:
             continue
         problems, note = run_case(case, arguments.benches.resolve(), scratch, init_dir, model)
-        if case.bench == "convert":
+        if case.bench in ("convert", "wakeup_model"):
             note = model_note
         if problems:
             failures += 1
