@@ -85,6 +85,22 @@ def model_code(model, params, vin, folder, *options):
     return int(codes[0])
 
 
+# The transistor conversion's figures are printed before the block runs, so
+# they stand in the log even when a block run fails. A wake-up phase runs the
+# model through a wake-up, with wake_ns measured for it.
+def against_model(model, header, netlist, folder, vin, bench="convert", params=(), names=None,
+                  wake_phase=None):
+    printed = conversion(header, netlist, folder, vin, bench, params, names)
+    for name, value in printed.items():
+        print(f"{name} = {value:.10g}", flush=True)
+    wake_up = wake_phase is not None
+    parameters = model_params.write_params(header, netlist, folder, wake_up=wake_up)
+    options = [f"+wake_phase={wake_phase}"] if wake_up else []
+    code = model_code(model, parameters, vin, folder, *options)
+    print(f"model_code = {code}")
+    print(f"model_diff = {abs(printed['code'] - code):g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="one conversion on transistors and on the model")
     parser.add_argument("--model", type=Path, default=MODEL, help="the model runner (vvp)")
@@ -102,16 +118,10 @@ def main():
         return 1
 
     try:
-        printed = conversion(header, netlist, folder, vin)
-        for name, value in printed.items():
-            print(f"{name} = {value:.10g}", flush=True)
-        params = model_params.write_params(header, netlist, folder)
-        code = model_code(arguments.model, params, vin, folder)
+        against_model(arguments.model, header, netlist, folder, vin)
     except BlockRunError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
-    print(f"model_code = {code}")
-    print(f"model_diff = {abs(printed['code'] - code):g}")
     return 0
 
 

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from stability import CORE_AT_COMMON_MODE
+
 # PAIRS AND THE INPUTS THAT HOLD THEIR DRAINS
 # Each side is every finger with the side's gate and its other two terminals
 # on the side's drain and on the tail (or the rail). Extracted netlists are
@@ -93,26 +95,7 @@ def deck(header, netlist, fingers):
         f".include {netlist}",
         f".include {header}",
         "",
-        "* SUPPLIES",
-        "VDD avdd 0 {vdd}",
-        "VREFS vref_src 0 {vref}",
-        "RREF vref_src vref 10",
-        "VPD pd 0 0",
-        "",
-        "* BIAS AND OFFSET TAPS",
-        "XBIAS pd nbias pbias avdd 0 bias",
-        "XDIV vref pd onp onm opp opm avdd 0 offset_divider",
-        "",
-        "* INPUTS AT THE COMMON MODE",
-        "VDAC vdac 0 {vcm}",
-        "VH vhold 0 {vcm}",
-        "XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core",
-        "",
-        "* LATCH LOADS AT THEIR TRIP POINT",
-        "XOUTL lp lm pd hl avdd 0 output_stage",
-        "XOUTR rp rm pd hr avdd 0 output_stage",
-        "VEQL lp lm 0",
-        "VEQR rp rm 0",
+        *CORE_AT_COMMON_MODE,
         "",
         ".control",
         "op",

@@ -8,6 +8,33 @@ from pathlib import Path
 
 LOOPS = ["n1a", "n1b", "n2a", "n2b", "p1a", "p1b", "p2a", "p2b"]
 
+# The core on its real bias and divider, both inputs at the common mode and
+# the latches shorted at their trip point. The headroom bench reads the same
+# circuit.
+CORE_AT_COMMON_MODE = [
+    "* SUPPLIES",
+    "VDD avdd 0 {vdd}",
+    "VREFS vref_src 0 {vref}",
+    "RREF vref_src vref 10",
+    "VPD pd 0 0",
+    "",
+    "* BIAS AND OFFSET TAPS",
+    "XBIAS pd nbias pbias avdd 0 bias",
+    "XDIV vref pd onp onm opp opm avdd 0 offset_divider",
+    "",
+    "* INPUTS AT THE COMMON MODE",
+    "VDAC vdac 0 {vcm}",
+    "VH vhold 0 {vcm}",
+    "XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core",
+    "",
+    "* LATCH LOADS AT THEIR TRIP POINT",
+    "XOUTL lp lm pd hl avdd 0 output_stage",
+    "XOUTR rp rm pd hr avdd 0 output_stage",
+    "VEQL lp lm 0",
+    "VEQR rp rm 0",
+]
+
+
 # LOOP BREAKS
 # Each regulated input xi<loop> closes its loop through a drawn metal-1 strip
 # from g<loop> to the input device's gate. The strip's gate end moves to a new
@@ -81,26 +108,7 @@ def deck(header, netlist, vcm, breaks):
         f".include {netlist}",
         f".param vcm={vcm}",
         "",
-        "* SUPPLIES",
-        "VDD avdd 0 {vdd}",
-        "VREFS vref_src 0 {vref}",
-        "RREF vref_src vref 10",
-        "VPD pd 0 0",
-        "",
-        "* BIAS AND OFFSET TAPS",
-        "XBIAS pd nbias pbias avdd 0 bias",
-        "XDIV vref pd onp onm opp opm avdd 0 offset_divider",
-        "",
-        "* INPUTS AT THE COMMON MODE",
-        "VDAC vdac 0 {vcm}",
-        "VH vhold 0 {vcm}",
-        "XC vdac vhold onp onm opp opm nbias pbias pd 0 lp lm rp rm avdd 0 window_core",
-        "",
-        "* LATCH LOADS AT THEIR TRIP POINT",
-        "XOUTL lp lm pd hl avdd 0 output_stage",
-        "XOUTR rp rm pd hr avdd 0 output_stage",
-        "VEQL lp lm 0",
-        "VEQR rp rm 0",
+        *CORE_AT_COMMON_MODE,
         "",
         ".control",
     ]

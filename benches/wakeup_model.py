@@ -34,17 +34,11 @@ def main():
     # The wake-up deck prints a code of -100 for a conversion that never
     # ended, and the difference then fails.
     try:
-        printed = convert.conversion(header, netlist, folder, vin, bench="wakeup",
-                                     params=[("phase_ns", phase)], names=WAKEUP_FIGURES)
-        for name, value in printed.items():
-            print(f"{name} = {value:.10g}", flush=True)
-        params = model_params.write_params(header, netlist, folder, wake_up=True)
-        code = convert.model_code(arguments.model, params, vin, folder, f"+wake_phase={phase}")
+        convert.against_model(arguments.model, header, netlist, folder, vin, bench="wakeup",
+                              params=[("phase_ns", phase)], names=WAKEUP_FIGURES, wake_phase=phase)
     except BlockRunError as error:
         print(f"wakeup_model: {error}", file=sys.stderr)
         return 1
-    print(f"model_code = {code}")
-    print(f"model_diff = {abs(printed['code'] - code):g}")
     return 0
 
 
