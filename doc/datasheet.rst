@@ -90,7 +90,8 @@ on the schematic divider).
      - VREF (in), PD (in, logic), OFFN_P and OFFN_M (out, VREF and
        VREF - LSB/2), OFFP_P and OFFP_M (out, LSB/2 and AVSS)
      - 14.8 uA from VREF (measured)
-     - divider_taps, divider_wake, divider_wake_low_supply, window_width
+     - divider_taps, divider_wake, divider_decisions and their low-supply
+       rows, window_width
    * - bias
      - PD (in, logic), NBIAS and PBIAS (out, gate lines of 5 uA reference
        devices)
@@ -101,13 +102,14 @@ on the schematic divider).
        and PBIAS (in), PD and CLK (in, logic, latches shorted while CLK is
        high), LP, LM, RP, RM (out, latch nodes near 0.45 to 0.9 V)
      - about 202 uA (window_core notes), 260 uA budget
-     - window_width, window_rails, window_clocked, mirror_stability, the
-       code rows, active_power
+     - window_width, window_rails, window_clocked, mirror_stability,
+       pair_headroom_low_supply, pair_headroom_cold, the code rows,
+       active_power
    * - output_stage
      - INP and INM (in, a latch pair), PD (in, logic), OUT (out, logic, HL or
        HR)
      - 16 uA budget for both
-     - the code and wake-up rows, powerdown_current
+     - output_clamp, the code and wake-up rows, powerdown_current
 
 Operation
 ---------
@@ -148,6 +150,15 @@ high during a conversion, for any time however short, aborts it at once.
 PD sets a flop asynchronously, so BUSY falls as PD rises, EOC stays low and D
 keeps its last code, and the flop holds the conversion registers reset until
 a falling edge sees PD low again. START during a conversion is ignored.
+
+PD also blocks a decision directly, ahead of the output stages' clamp of HL
+and HR. When PD rises within a few ns of a rising edge, that edge either takes
+the decision that the comparator made or none, never a decision clamped on one
+side only. This holds while PD reaches the result flops less than 1 ns after
+HL and HR do (flow_pd_lag, from the routed control) and the output stages
+hold HL and HR for at least 1.5 ns after PD rises (output_clamp, on the
+schematic output stages and the extracted core). The macro's PD net must keep
+its skew between the control and the output stages below the difference.
 
 Performance
 -----------
