@@ -679,3 +679,21 @@ edge it could start before wake_time had been updated and then wait 1e30 ns,
 which left the outputs clamped after short PD pulses, and the control
 testbench gave 369 failures. The release now waits on wake_time, and every
 test passes.
+
+n2 follower at 1 uA too slow after PD
+-------------------------------------
+
+With the n2 drains on VCP2, the n2 followers went back to 1 uA, which kept
+every loop above 55 degrees and narrowed the window's spread at ss_cold. The
+CI run of that design then missed wakeup_mid: at ss_cold with PD falling 2 ns
+after a rising edge, 0.703125 V converted to 118 instead of 120 (extracted
+core). The same point gave 121 with a 3 uA follower and 120 with 2 uA. At
+1 uA the follower cannot bring the n2 inputs' gates up in the 150 ns before
+the first decision.
+
+Fix: the n2 followers run 2 uA (XB of input_p_slow at W 2 and L 5), and XC is
+widened to W 8 so that it keeps the replica's current density and the n2
+drains stay where VCP2 puts them. The wake-up points of codes 120 to 126 at
+ss_cold, phase 2 ns, are then within one code. The larger follower bias
+widens the window's spread again (ss_cold at 0.1 and 0.3 V: 0.81 to 13.50 mV
+with 2 uA against 0.26 to 10.07 mV with 1 uA, 30 samples, XC at W 4).

@@ -62,9 +62,10 @@ gate sits at a replica reference (VCN, VCP or VCP2). XC holds the pair drain
 D one Vsg (or Vgs) from the reference, near 0.2 V for the p pairs, near 0.4 V
 below AVDD for n1 and near 0.3 V below AVDD for n2. The follower bias XB also
 flows through XM and reaches every copy as a floor. The fast inputs (n1, p1)
-take 3 uA so that G follows a DAC step. The slow inputs (n2, p2) take 1 uA,
-because their bias error reaches both latches with opposite signs and counts
-in the width. Each loop closes through RLOOP, a short metal-1 strip where the
+take 3 uA so that G follows a DAC step. The slow inputs take less, 2 uA for
+n2 and 1 uA for p2, because their bias error reaches both latches with
+opposite signs and counts in the width. The n2 followers need 2 uA to bring
+G up within the first decisions after PD falls. Each loop closes through RLOOP, a short metal-1 strip where the
 stability bench injects its test signals.
 
 Each reference is a diode-connected replica of XC at the followers' current
@@ -310,9 +311,14 @@ the n2 input held the drains at 1.163 V. The pair was then in triode, its
 channel loaded D, and the pole at D came down to the loop's unity gain. A
 3 uA follower bias raised D by XC's larger Vsg (drains at 1.283 V, 58.8
 degrees), but that bias reaches the latches as a floor. The n2 drains now
-take their own reference VCP2 (see Mirror inputs) and the follower is back
-at 1 uA (XB of input_p_slow at W 2 and L 10, its size before the 3 uA
-change).
+take their own reference VCP2 (see Mirror inputs). The follower first went
+back to 1 uA (XB of input_p_slow at W 2 and L 10), which the tables below
+were run with, but then the first code after a wake-up at ss_cold with PD
+2 ns after a rising edge was two codes low (failure notes). It now runs 2 uA
+(XB at W 2 and L 5, XC widened to W 8 to keep the replica's current
+density). Every loop then holds 62.0 degrees or more at ff, 85 C, 1.62 V
+over the three common modes (``signoff sim signoff/ennbisect.toml stability
+--corner ff_hot --at vdd=1.62``, extracted core).
 
 The first table gives the lowest margin of each loop over 0.1, 0.75 and
 1.4 V with VCP2, extracted core with schematic neighbours (``signoff sim
@@ -516,8 +522,8 @@ latches as a floor three times as large. A 2.5 pF MOS capacitor on each n2 G
 (a pfet of 40 by 12 um, gate on G) instead of the current gave 58.0 degrees
 at ff, 85 C, 1.62 V and 56.0 degrees at fs_hot with the static window
 unchanged, but moved the clocked window after code 63 to 4.86 mV at tt and
-6.80 mV at ss_cold. VCP2 replaces both, and the follower is back at 1 uA.
-With it the clocked window after the step to code 63 reads 4.17 mV at tt,
+6.80 mV at ss_cold. VCP2 replaces both. With VCP2 and a 1 uA follower the
+clocked window after the step to code 63 reads 4.17 mV at tt,
 5.79 mV at ss_cold and 3.50 mV at ff_hot, and 0.54 mV after code 191 at tt
 (0.46 mV with the 3 uA follower), from ``window_clocked`` with ``--samples
 0`` on the extracted core. The drawn core is now 51030 um2 (``signoff run signoff/window_core.toml``,
@@ -573,8 +579,12 @@ There window_width was missed at every corner: tt -0.65 to 8.76 mV (10 of
 ss_cold with the 3 uA follower, because that bias reaches the latches as a
 floor.
 
-With VCP2 and the n2 follower back at 1 uA (extracted core, ``signoff sim
-signoff/ennbisect.toml window --corner C --at vcm=V --samples 30``):
+With VCP2 and the n2 follower at 1 uA (extracted core, ``signoff sim
+signoff/ennbisect.toml window --corner C --at vcm=V --samples 30``), before
+the follower went to 2 uA for the wake-up. With 2 uA (XC at W 4) ss_cold at
+0.1 and 0.3 V spanned 0.81 to 13.50 mV (6 of 60 outside). The CI run's
+figures with the cell as it stands are in the results table and the pending
+list.
 
 ======  =====================  =====================  =====================
 VCM, V  tt                     ss_cold                ff_hot
