@@ -37,8 +37,8 @@ XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1
 .subckt input_p_slow D G VC NBIAS PDB AVDD AVSS
 XM D SENSE AVDD AVDD sky130_fd_pr__pfet_01v8 W=25 L=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; offset chain, large area
 RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
-XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; replica's current density, a wider XC lowers D
-XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA, the least that slews G within the first decisions after PD
+XC G VC D AVDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; replica's current density, a wider XC lowers D
+XB G NBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA, less leaves the first decisions after PD wrong at ss_cold
 XK G PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends input_p_slow
 

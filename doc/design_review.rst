@@ -439,9 +439,10 @@ are not covered yet.
        spread at ss_cold to -3.15 mV.
      - serious
      - The n2 inputs take their own tap of the replica (130 kOhm below
-       AVDD, VCP2), and their followers run 2 uA, the least that kept the
-       wake-up rows (1 uA gave two codes low at ss_cold). The comment on XC
-       now says that a wider XC lowers D.
+       AVDD, VCP2). Their followers stay at 3 uA, because 1 uA gave two
+       codes low after a wake-up at ss_cold and 2 uA left the decisions at
+       LSB/2 of overdrive wrong until 222 ns after PD. The comment on XC now
+       says that a wider XC lowers D.
      - The rows pair_headroom_low_supply and pair_headroom_cold (headroom
        bench, every n2 and p2 finger, at least 25 mV), mirror_stability and
        mirror_stability_low_supply, and window_width.

@@ -691,9 +691,21 @@ core). The same point gave 121 with a 3 uA follower and 120 with 2 uA. At
 1 uA the follower cannot bring the n2 inputs' gates up in the 150 ns before
 the first decision.
 
-Fix: the n2 followers run 2 uA (XB of input_p_slow at W 2 and L 5), and XC is
-widened to W 8 so that it keeps the replica's current density and the n2
-drains stay where VCP2 puts them. The wake-up points of codes 120 to 126 at
-ss_cold, phase 2 ns, are then within one code. The larger follower bias
-widens the window's spread again (ss_cold at 0.1 and 0.3 V: 0.81 to 13.50 mV
-with 2 uA against 0.26 to 10.07 mV with 1 uA, 30 samples, XC at W 4).
+A follower of 2 uA (XB at W 2 and L 5, XC widened to W 8 to keep the
+replica's current density) brought those wake-up points back within one
+code, but the decisions block run then found the decisions at LSB/2 of
+overdrive wrong until 222 ns after PD at ss_cold (the L side read high from
+100 to 219 ns), so the model kept the first decision clamped and converted
+1.494141 V to 126 where the transistors gave 255 (model_wakeup, CI run of
+commit f1da44f). With 2 uA and XC at W 4 the same run gave 216 ns, and with
+3 uA 103 to 116 ns.
+
+Fix: the n2 followers run 3 uA (XB at W 3 and L 5), and XC is widened to W 12
+so that it keeps the replica's current density and the n2 drains stay where
+VCP2 puts them. At ss_cold the wake-up points of codes 120 to 126 with PD
+2 ns after a rising edge are within one code, the model agrees with the
+transistors at 0.75 and 1.494141 V, the offset pairs keep 45.9 mV or more and
+the n2 input device XM keeps 6.7 mV at 1.4 V (``signoff sim`` on a copy of
+the cell). The larger follower bias widens the window's spread again (ss_cold
+at 0.1 and 0.3 V: 0.81 to 13.50 mV with 2 uA against 0.26 to 10.07 mV with
+1 uA, 30 samples, XC at W 4).

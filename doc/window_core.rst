@@ -62,10 +62,10 @@ gate sits at a replica reference (VCN, VCP or VCP2). XC holds the pair drain
 D one Vsg (or Vgs) from the reference, near 0.2 V for the p pairs, near 0.4 V
 below AVDD for n1 and near 0.3 V below AVDD for n2. The follower bias XB also
 flows through XM and reaches every copy as a floor. The fast inputs (n1, p1)
-take 3 uA so that G follows a DAC step. The slow inputs take less, 2 uA for
-n2 and 1 uA for p2, because their bias error reaches both latches with
-opposite signs and counts in the width. The n2 followers need 2 uA to bring
-G up within the first decisions after PD falls. Each loop closes through RLOOP, a short metal-1 strip where the
+take 3 uA so that G follows a DAC step. The p2 inputs take 1 uA, because
+their bias error reaches both latches with opposite signs and counts in the
+width. The n2 inputs need 3 uA as well, or the decisions in the first
+200 ns after PD falls are wrong at ss_cold (failure notes). Each loop closes through RLOOP, a short metal-1 strip where the
 stability bench injects its test signals.
 
 Each reference is a diode-connected replica of XC at the followers' current
@@ -314,11 +314,13 @@ degrees), but that bias reaches the latches as a floor. The n2 drains now
 take their own reference VCP2 (see Mirror inputs). The follower first went
 back to 1 uA (XB of input_p_slow at W 2 and L 10), which the tables below
 were run with, but then the first code after a wake-up at ss_cold with PD
-2 ns after a rising edge was two codes low (failure notes). It now runs 2 uA
-(XB at W 2 and L 5, XC widened to W 8 to keep the replica's current
-density). Every loop then holds 62.0 degrees or more at ff, 85 C, 1.62 V
-over the three common modes (``signoff sim signoff/ennbisect.toml stability
---corner ff_hot --at vdd=1.62``, extracted core).
+2 ns after a rising edge was two codes low, and with 2 uA the decisions at
+LSB/2 of overdrive were wrong until 222 ns after PD at ss_cold (failure
+notes). It now runs 3 uA (XB at W 3 and L 5, XC widened to W 12 to keep the
+replica's current density). With 2 uA and XC at W 8 every loop held 62.0
+degrees or more at ff, 85 C, 1.62 V over the three common modes (``signoff
+sim signoff/ennbisect.toml stability --corner ff_hot --at vdd=1.62``,
+extracted core). The CI run's figure for 3 uA is in the results table.
 
 The first table gives the lowest margin of each loop over 0.1, 0.75 and
 1.4 V with VCP2, extracted core with schematic neighbours (``signoff sim
@@ -581,7 +583,7 @@ floor.
 
 With VCP2 and the n2 follower at 1 uA (extracted core, ``signoff sim
 signoff/ennbisect.toml window --corner C --at vcm=V --samples 30``), before
-the follower went to 2 uA for the wake-up. With 2 uA (XC at W 4) ss_cold at
+the follower went to 3 uA for the wake-up. With 2 uA (XC at W 4) ss_cold at
 0.1 and 0.3 V spanned 0.81 to 13.50 mV (6 of 60 outside). The CI run's
 figures with the cell as it stands are in the results table and the pending
 list.
