@@ -252,7 +252,12 @@ def headroom(corner, supply, vcm, workdir):
     bench = BENCH.read_text().splitlines()
     head, _ = header(corner, supply)
     control = bench.index(".control")
-    deck = [bench[0]] + head + bench[1:control] + [f".param vcm={vcm}"]
+    # The triangle starts 60 mV below VDAC, so VSW is set to 0 as in the sweep
+    # decks, and both inputs sit at the common mode.
+    body = ["VSW vhold hcm 0" if line.split()[:1] == ["VSW"] else line for line in bench[1:control]]
+    if body.count("VSW vhold hcm 0") != 1:
+        raise ValueError("the window bench has no single VSW source")
+    deck = [bench[0]] + head + body + [f".param vcm={vcm}"]
     deck += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in OTHER_CELLS + ["window_core"]]
     deck += [".control", "op"]
     for label, device, model in HEADROOM_DEVICES:

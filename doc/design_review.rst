@@ -470,12 +470,14 @@ are not covered yet.
    * - DR33
      - Code 64 is narrow after the follower change
      - Between the locked levels, 64.55 LSB converted to 63 at ss_cold.
-       With the n2 tap, 64.7 and 64.85 LSB still convert to 63 at ss_cold
-       (plain convert deck, extracted core).
+       With the n2 tap and 1 uA n2 followers, 64.7 and 64.85 LSB still
+       converted to 63 at ss_cold (plain convert deck, extracted core). With
+       the 3 uA followers of commit 79b99ec the same 14 levels at tt and
+       ss_cold were within one code, code 64 starting between 64.3 and
+       64.7 LSB.
      - serious
      - The comparator's recovery after the first step.
-     - Not covered yet. It stands in the pending list as
-       code_between_levels.
+     - Not covered yet. No row holds the transitions.
    * - DR34
      - The model's linearity is not the converter's
      - Transitions found by bisection on transistors at tt gave INL from

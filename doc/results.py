@@ -30,14 +30,19 @@ def spec_rows(config):
 
 
 # SIGN-OFF RUN
+# A cell may hold an escaped pipe, as in "\\|Vds\\|".
+def cells_of(line):
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def read_table(path):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     if header != COLUMNS:
         raise ValueError(f"{path}: unexpected columns {header}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(COLUMNS):
             raise ValueError(f"{path}: unread line {line!r}")
         rows.append(dict(zip(COLUMNS, cells)))
@@ -122,8 +127,10 @@ def list_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [names] + [[f"{row['Name']}: {row['Row']}"] + [row[key] for key in names[1:]]
                             for row in rows]:
-        lines.append(f"   * - {cells[0] or '-'}")
-        lines += [f"     - {cell or '-'}" for cell in cells[1:]]
+        # a bare pipe would start a substitution in reStructuredText
+        cells = [cell.replace("|", "\\|") or "-" for cell in cells]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
     return lines
 
 
@@ -167,6 +174,9 @@ def self_test():
     lines = markdown(table)
     assert lines[2] == "| dnl | at most 0.5 | 0.032 | LSB | tt | met on the schematic |", lines[2]
     assert list_table(table)[3:5] == ["   * - Row", "     - Limit"]
+    assert cells_of("| \\|Vds\\| less | at least 25 |") == ["|Vds| less", "at least 25"]
+    piped = dict(table[0], Row="|Vds| less")
+    assert list_table([piped])[9] == "   * - dnl: \\|Vds\\| less", list_table([piped])
     text = replace_between("a\n<b>\nold\n</b>\nc\n", "<b>", "</b>", ["new"])
     assert text == "a\n<b>\nnew\n</b>\nc\n", text
     for broken in ("run_swapped", "run_garbled", "run_short"):

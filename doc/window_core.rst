@@ -87,33 +87,33 @@ One device of each branch at tt with VDAC and VHOLD at 0.75 V. The margin is
 fingers (four for n2, eight for p2, two for each tail), and the table gives
 one finger.
 
-===================  ===========  ==========  ==========
-Branch (one device)  Current, uA  gm/Id, 1/V  Margin, mV
-===================  ===========  ==========  ==========
-n1 tail              14.8         8.0         -12       
-n1                   7.4          20.8        1143      
-p1 tail              12.1         7.4         426       
-p1                   6.1          16.9        809       
-n2 tail              7.5          7.6         682       
-n2                   1.9          21.3        555       
-p2 tail              5.3          6.9         853       
-p2                   0.6          18.2        366       
-n1 mirror input      11.4         6.6         152       
-n1 follower          4.0          11.4        764       
-n2 mirror input      8.9          8.1         70        
-n2 follower          1.3          10.5        837       
-p1 mirror input      8.8          8.8         76        
-p1 follower          2.7          18.0        396       
-p2 mirror input      6.1          9.9         89        
-p2 follower          0.9          17.5        361       
-p1 turnaround copy   8.9          8.9         313       
-p1 turnaround        8.9          7.5         1065      
-p2 turnaround copy   3.1          10.0        374       
-p2 turnaround        3.1          8.8         1063      
-n1 latch copy        5.9          6.6         616       
-p1 latch copy        4.6          7.4         643       
-latch diode          7.0          4.8         596       
-===================  ===========  ==========  ==========
+=====================  =============  ============  ============
+Branch (one device)    Current, uA    gm/Id, 1/V    Margin, mV  
+=====================  =============  ============  ============
+n1 tail                14.8           8.0           -12         
+n1                     7.4            20.8          1165        
+p1 tail                12.1           7.4           426         
+p1                     6.1            16.9          809         
+n2 tail                7.6            7.6           683         
+n2                     1.9            21.2          570         
+p2 tail                5.3            6.9           853         
+p2                     0.6            18.2          366         
+n1 mirror input        11.4           6.6           130         
+n1 follower            4.0            11.3          787         
+n2 mirror input        11.8           6.9           27          
+n2 follower            4.0            11.1          887         
+p1 mirror input        8.8            8.8           76          
+p1 follower            2.7            18.0          396         
+p2 mirror input        6.1            9.9           89          
+p2 follower            0.9            17.5          361         
+p1 turnaround copy     8.9            8.9           313         
+p1 turnaround          8.9            7.5           1065        
+p2 turnaround copy     3.1            10.0          374         
+p2 turnaround          3.1            8.8           1063        
+n1 latch copy          5.9            6.6           599         
+p1 latch copy          4.6            7.4           627         
+latch diode            7.6            4.6           600         
+=====================  =============  ============  ============
 
 The core draws 198 uA from AVDD at tt with both inputs at 0.75 V (operating
 point with the core on its own supply), against a budget of 260 uA. The n2
@@ -134,101 +134,102 @@ at 1.62 V and 85 C, where the low-threshold pairs sit closest to the rails.
 
 At ss_cold (1.62 V, -40 C):
 
-==================  ==========  ==========  ==========  ==========
-Branch              0 V         0.1 V       1.4 V       1.5 V     
-==================  ==========  ==========  ==========  ==========
-n1 tail             -154 (0.0)  -154 (0.0)  539 (14.6)  626 (14.7)
-n1                  1278 (0.0)  1278 (0.0)  565 (7.3)   476 (7.3) 
-p1 tail             771 (8.3)   689 (8.3)   -171 (0.0)  -171 (0.0)
-p1                  413 (4.1)   497 (4.1)   1367 (0.0)  1367 (0.0)
-n2 tail             1138 (0.0)  1138 (0.0)  671 (7.3)   670 (7.4) 
-n2                  207 (0.0)   207 (0.0)   503 (1.9)   503 (1.9) 
-p2 tail             616 (3.3)   616 (3.3)   1108 (0.0)  1108 (0.0)
-p2                  576 (0.4)   576 (0.4)   242 (0.0)   242 (0.0) 
-n1 mirror input     178 (3.6)   178 (3.6)   95 (10.8)   94 (10.9) 
-n1 follower         865 (3.6)   865 (3.6)   976 (3.5)   977 (3.5) 
-n2 mirror input     136 (1.2)   136 (1.2)   37 (8.8)    36 (8.9)  
-n2 follower         881 (1.2)   881 (1.2)   1027 (1.2)  1027 (1.2)
-p1 mirror input     87 (6.0)    87 (6.0)    138 (1.9)   138 (1.9) 
-p1 follower         481 (1.9)   481 (1.9)   406 (1.9)   406 (1.9) 
-p2 mirror input     93 (3.8)    93 (3.8)    149 (0.7)   149 (0.7) 
-p2 follower         450 (0.7)   450 (0.7)   357 (0.7)   357 (0.7) 
-p1 turnaround copy  149 (6.1)   149 (6.1)   291 (1.9)   291 (1.9) 
-p1 turnaround       1173 (6.1)  1173 (6.1)  1148 (1.9)  1148 (1.9)
-p2 turnaround copy  208 (1.9)   209 (1.9)   373 (0.3)   373 (0.3) 
-p2 turnaround       1166 (1.9)  1166 (1.9)  1125 (0.3)  1125 (0.3)
-n1 latch copy       670 (1.9)   670 (1.9)   536 (5.6)   535 (5.6) 
-p1 latch copy       637 (3.1)   637 (3.1)   654 (1.0)   654 (1.0) 
-latch diode         641 (2.9)   641 (2.9)   653 (4.4)   653 (4.4) 
-==================  ==========  ==========  ==========  ==========
+====================  ============  ============  ============  ============
+Branch                0 V           0.1 V         1.4 V         1.5 V       
+====================  ============  ============  ============  ============
+n1 tail               -154 (0.0)    -154 (0.0)    539 (14.6)    627 (14.7)  
+n1                    1296 (0.0)    1296 (0.0)    582 (7.3)     494 (7.3)   
+p1 tail               771 (8.3)     689 (8.3)     -171 (0.0)    -171 (0.0)  
+p1                    413 (4.1)     497 (4.1)     1367 (0.0)    1367 (0.0)  
+n2 tail               1138 (0.0)    1138 (0.0)    671 (7.4)     670 (7.4)   
+n2                    226 (0.0)     226 (0.0)     521 (1.9)     522 (1.9)   
+p2 tail               616 (3.3)     616 (3.3)     1108 (0.0)    1108 (0.0)  
+p2                    576 (0.4)     576 (0.4)     242 (0.0)     242 (0.0)   
+n1 mirror input       160 (3.6)     160 (3.6)     76 (10.8)     76 (10.9)   
+n1 follower           883 (3.6)     883 (3.6)     994 (3.5)     995 (3.5)   
+n2 mirror input       75 (3.6)      75 (3.6)      -5 (11.2)     -5 (11.2)   
+n2 follower           965 (3.6)     965 (3.6)     1073 (3.6)    1074 (3.6)  
+p1 mirror input       87 (6.0)      87 (6.0)      138 (1.9)     138 (1.9)   
+p1 follower           481 (1.9)     481 (1.9)     406 (1.9)     406 (1.9)   
+p2 mirror input       93 (3.8)      93 (3.8)      149 (0.7)     149 (0.7)   
+p2 follower           450 (0.7)     450 (0.7)     357 (0.7)     357 (0.7)   
+p1 turnaround copy    149 (6.1)     149 (6.1)     291 (1.9)     291 (1.9)   
+p1 turnaround         1173 (6.1)    1173 (6.1)    1148 (1.9)    1148 (1.9)  
+p2 turnaround copy    208 (1.9)     209 (1.9)     373 (0.3)     373 (0.3)   
+p2 turnaround         1166 (1.9)    1166 (1.9)    1125 (0.3)    1125 (0.3)  
+n1 latch copy         653 (1.9)     653 (1.9)     519 (5.6)     518 (5.7)   
+p1 latch copy         619 (3.1)     620 (3.1)     637 (1.0)     637 (1.0)   
+latch diode           646 (3.4)     646 (3.4)     657 (4.9)     657 (4.9)   
+====================  ============  ============  ============  ============
 
 At ff_hot taken at 1.62 V (85 C):
 
-==================  ==========  ==========  ===========  ==========
-Branch              0 V         0.1 V       1.4 V        1.5 V     
-==================  ==========  ==========  ===========  ==========
-n1 tail             -240 (0.0)  -239 (0.0)  557 (17.3)   645 (17.4)
-n1                  1123 (0.0)  1123 (0.0)  290 (8.6)    202 (8.7) 
-p1 tail             974 (14.6)  909 (14.6)  -122 (10.9)  -184 (7.6)
-p1                  -32 (7.3)   46 (7.3)    1110 (5.5)   1177 (3.8)
-n2 tail             1104 (0.0)  1104 (0.0)  671 (8.8)    670 (8.8) 
-n2                  88 (0.0)    89 (0.0)    295 (2.3)    295 (2.3) 
-p2 tail             790 (6.6)   790 (6.6)   847 (4.9)    911 (3.2) 
-p2                  156 (0.8)   156 (0.8)   147 (0.6)    135 (0.4) 
-n1 mirror input     272 (4.1)   272 (4.1)   158 (12.7)   158 (12.7)
-n1 follower         474 (4.1)   474 (4.1)   628 (4.0)    629 (4.0) 
-n2 mirror input     196 (1.4)   196 (1.4)   62 (10.4)    61 (10.5) 
-n2 follower         509 (1.4)   509 (1.4)   714 (1.4)    714 (1.4) 
-p1 mirror input     38 (10.5)   38 (10.5)   60 (8.7)     81 (7.0)  
-p1 follower         351 (3.2)   351 (3.2)   325 (3.2)    299 (3.2) 
-p2 mirror input     56 (7.6)    56 (7.6)    81 (5.8)     108 (4.2) 
-p2 follower         313 (1.1)   313 (1.1)   282 (1.1)    250 (1.1) 
-p1 turnaround copy  135 (10.7)  135 (10.7)  185 (8.8)    237 (7.1) 
-p1 turnaround       967 (10.7)  967 (10.7)  960 (8.8)    953 (7.1) 
-p2 turnaround copy  194 (3.8)   195 (3.8)   255 (2.9)    318 (2.1) 
-p2 turnaround       969 (3.8)   969 (3.8)   959 (2.9)    949 (2.1) 
-n1 latch copy       608 (2.1)   608 (2.1)   393 (6.5)    414 (6.6) 
-p1 latch copy       515 (5.5)   515 (5.5)   439 (4.5)    483 (3.6) 
-latch diode         513 (4.8)   513 (4.8)   533 (7.5)    529 (6.9) 
-==================  ==========  ==========  ===========  ==========
+====================  ============  ============  =============  ============
+Branch                0 V           0.1 V         1.4 V          1.5 V       
+====================  ============  ============  =============  ============
+n1 tail               -240 (0.0)    -239 (0.0)    558 (17.3)     645 (17.4)  
+n1                    1147 (0.0)    1147 (0.0)    314 (8.6)      226 (8.7)   
+p1 tail               974 (14.6)    909 (14.6)    -122 (10.9)    -184 (7.6)  
+p1                    -32 (7.3)     46 (7.3)      1110 (5.5)     1177 (3.8)  
+n2 tail               1136 (0.0)    1134 (0.0)    671 (8.8)      670 (8.8)   
+n2                    98 (0.0)      100 (0.0)     305 (2.3)      305 (2.3)   
+p2 tail               790 (6.6)     790 (6.6)     847 (4.9)      911 (3.2)   
+p2                    156 (0.8)     156 (0.8)     147 (0.6)      135 (0.4)   
+n1 mirror input       248 (4.1)     248 (4.1)     134 (12.7)     134 (12.7)  
+n1 follower           498 (4.1)     498 (4.1)     652 (4.0)      653 (4.0)   
+n2 mirror input       131 (4.1)     131 (4.1)     24 (13.1)      23 (13.1)   
+n2 follower           612 (4.1)     612 (4.1)     760 (4.1)      761 (4.1)   
+p1 mirror input       38 (10.5)     38 (10.5)     60 (8.7)       81 (7.0)    
+p1 follower           351 (3.2)     351 (3.2)     325 (3.2)      299 (3.2)   
+p2 mirror input       56 (7.6)      56 (7.6)      81 (5.8)       108 (4.2)   
+p2 follower           313 (1.1)     313 (1.1)     282 (1.1)      250 (1.1)   
+p1 turnaround copy    135 (10.7)    135 (10.7)    185 (8.8)      237 (7.1)   
+p1 turnaround         967 (10.7)    967 (10.7)    960 (8.8)      953 (7.1)   
+p2 turnaround copy    194 (3.8)     195 (3.8)     255 (2.9)      318 (2.1)   
+p2 turnaround         969 (3.8)     969 (3.8)     959 (2.9)      949 (2.1)   
+n1 latch copy         586 (2.1)     586 (2.1)     373 (6.5)      394 (6.6)   
+p1 latch copy         494 (5.5)     494 (5.5)     420 (4.5)      463 (3.6)   
+latch diode           517 (5.3)     517 (5.3)     537 (8.1)      533 (7.5)   
+====================  ============  ============  =============  ============
 
 A branch that shows 0.0 uA is off at that level, and its margin means
 nothing. The gm/Id of the same devices at the two ends of the range:
 
-==================  ===========  =============  ==========  ============
-Branch              ss_cold 0 V  ss_cold 1.4 V  ff_hot 0 V  ff_hot 1.4 V
-==================  ===========  =============  ==========  ============
-n1 tail             -            10.9           -           7.7         
-n1                  -            24.5           -           18.7        
-p1 tail             10.0         -              6.2         4.6         
-p1                  20.0         -              12.9        15.5        
-n2 tail             -            9.0            -           6.4         
-n2                  -            24.7           -           18.7        
-p2 tail             9.8          -              5.7         6.6         
-p2                  22.0         -              15.8        16.4        
-n1 mirror input     12.7         7.7            9.4         5.7         
-n1 follower         14.2         14.3           9.9         9.9         
-n2 mirror input     18.8         9.2            13.1        6.8         
-n2 follower         13.2         13.2           9.0         9.0         
-p1 mirror input     12.4         19.3           7.0         7.8         
-p1 follower         22.5         22.5           15.5        15.5        
-p2 mirror input     14.3         23.5           7.9         9.0         
-p2 follower         21.6         21.6           15.3        15.3        
-p1 turnaround copy  12.5         19.3           7.2         8.0         
-p1 turnaround       10.3         16.0           6.3         6.9         
-p2 turnaround copy  14.4         23.4           8.0         9.1         
-p2 turnaround       12.3         20.0           7.2         8.1         
-n1 latch copy       12.5         7.7            9.3         5.7         
-p1 latch copy       10.1         15.7           6.2         6.8         
-latch diode         9.2          7.5            5.3         4.1         
-==================  ===========  =============  ==========  ============
+====================  =============  ===============  ============  ==============
+Branch                ss_cold 0 V    ss_cold 1.4 V    ff_hot 0 V    ff_hot 1.4 V  
+====================  =============  ===============  ============  ==============
+n1 tail               -              10.9             -             7.7           
+n1                    -              24.5             -             18.7          
+p1 tail               10.0           -                6.2           4.6           
+p1                    20.0           -                12.9          15.5          
+n2 tail               -              8.9              -             6.4           
+n2                    -              24.7             -             18.7          
+p2 tail               9.8            -                5.7           6.6           
+p2                    22.0           -                15.8          16.4          
+n1 mirror input       12.7           7.6              9.4           5.7           
+n1 follower           14.2           14.2             9.8           9.9           
+n2 mirror input       13.6           7.7              10.0          6.0           
+n2 follower           13.9           13.9             9.6           9.7           
+p1 mirror input       12.4           19.3             7.0           7.8           
+p1 follower           22.5           22.5             15.5          15.5          
+p2 mirror input       14.3           23.5             7.9           9.0           
+p2 follower           21.6           21.6             15.3          15.3          
+p1 turnaround copy    12.5           19.3             7.2           8.0           
+p1 turnaround         10.3           16.0             6.3           6.9           
+p2 turnaround copy    14.4           23.4             8.0           9.1           
+p2 turnaround         12.3           20.0             7.2           8.1           
+n1 latch copy         12.5           7.7              9.3           5.7           
+p1 latch copy         10.1           15.7             6.2           6.8           
+latch diode           8.5            7.1              4.9           3.9           
+====================  =============  ===============  ============  ==============
 
 The tight branches at the two ends are:
 
 - the p1 mirror input, 38 mV at ff_hot, 1.62 V and 0 V with 10.5 uA,
-- the n1 mirror input, 95 mV at ss_cold and 1.4 V with 10.8 uA,
-- the n2 mirror input, 37 mV at ss_cold and 1.4 V with 8.8 uA, which shares
-  the drop below AVDD with the n2 pair (see Mirror inputs),
+- the n1 mirror input, 76 mV at ss_cold and 1.4 V with 10.8 uA,
+- the n2 mirror input, 5 mV into triode at ss_cold and 1.4 V with 11.2 uA
+  (6.7 mV saturated on the extracted core), which shares the drop below AVDD
+  with the n2 pair (see Mirror inputs),
 - the p1 turnaround copy, 135 mV at ff_hot, 1.62 V and 0 V,
 - p1 itself, 32 mV into triode at ff_hot, 1.62 V and 0 V (46 mV saturated
   at 0.1 V), because the n-type inputs hold its drain near 0.2 V,
@@ -244,7 +245,8 @@ finger of each group (``offset_margin_mv`` is the worse of n2 and p2). With
 the n2 tail off the n2 source floats at a level that leakage sets, 1.18 V in
 the schematic and 1.24 V in the extracted core at ff, 85 C, 1.62 V, so the
 extracted n2 margin at 0.1 V is the smaller one. Worst finger in mV
-(``signoff sim`` of the headroom bench, extracted core):
+(``signoff sim`` of the headroom bench, extracted core, with the 1 uA
+follower):
 
 ===============  ===============  ===============  ===========  ===========
 Group            ff_hot 1.62 0.1  ff_hot 1.62 1.4  ss_cold 0.1  ss_cold 1.4
@@ -258,6 +260,11 @@ p2 mirror input  49               74               92           151
 The p2 pair keeps at least 149 mV, so its inputs keep VCN. The n2 pair's 39 mV
 at 0.1 V and its input's 41 mV at ss_cold and 1.4 V are the two ends of the
 130 kOhm tap (with the 3 uA follower on VCP the n2 pair had 6.6 mV there).
+With the 3 uA follower on VCP2 and XC at W 12 the n2 pair keeps 45.9 mV at
+ff, 85 C, 1.62 V and 0.1 V (CI run of commit 79b99ec), and the n2 input
+26.7 mV there at 1.4 V and 6.7 mV at ss_cold and 1.4 V (``signoff sim`` of the
+same cell). The n2 input at ss_cold and 1.4 V is the branch with the least
+margin in the core, and no row holds it yet.
 
 These margins set the gm/Id of the mirrors. At tt the mirror inputs and
 copies run at gm/Id 6.6 to 10 and the latch diodes at 4.8, against 20.8 for
@@ -609,23 +616,26 @@ ss_cold and from 2.58 to 2.20 mV at tt. window_rails is met at every corner
 The share of each device group comes from the sensitivity deck, which puts
 1 mV in series with every gate of the core, one at a time, and scales each
 threshold shift by the kit's sigma for that device. Width sigma in mV,
-root-sum-square within each group, at 0.1, 0.75 and 1.4 V:
+root-sum-square within each group, at 0.1, 0.75 and 1.4 V, with the n2
+followers at 3 uA (``make sensitivity``, schematic core of commit 79b99ec):
 
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
 Group                          tt 0.1  tt 0.75  tt 1.4  ss 0.1  ss 0.75  ss 1.4  ff 0.1  ff 0.75  ff 1.4
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
-input pairs n1, p1             0.000   0.005    0.012   0.000   0.009    0.001   0.006   0.005    0.002 
-input pair tails               0.006   0.002    0.001   0.013   0.004    0.001   0.003   0.001    0.002 
-offset pairs n2, p2            0.556   0.437    0.445   0.506   0.448    0.623   0.597   0.442    0.432 
-offset tails and their copies  0.103   0.071    0.070   0.142   0.098    0.117   0.088   0.059    0.055 
-mirror inputs of n1, p1        0.029   0.016    0.016   0.037   0.024    0.026   0.035   0.014    0.012 
-mirror inputs of n2, p2        0.586   0.466    0.479   0.732   0.528    0.716   0.528   0.438    0.423 
-n1 copies                      0.848   0.606    0.628   1.163   0.705    0.982   0.700   0.555    0.536 
-p1 turnaround and copies       1.346   0.532    0.484   1.554   0.538    0.353   1.233   0.533    0.496 
-n2 copies                      0.296   0.417    0.438   0.419   0.481    0.682   0.245   0.385    0.376 
-p2 turnaround and copies       0.727   0.287    0.250   0.796   0.275    0.102   0.683   0.295    0.274 
-latches                        1.191   0.604    0.596   1.526   0.719    0.861   1.016   0.545    0.517 
-total width                    2.287   1.298    1.292   2.778   1.449    1.795   2.053   1.231    1.177 
+input pairs n1, p1             0.000   0.006    0.012   0.000   0.012    0.001   0.006   0.003    0.002
+input pair tails               0.006   0.003    0.005   0.013   0.008    0.011   0.003   0.001    0.002
+offset pairs n2, p2            0.556   0.454    0.468   0.506   0.482    0.687   0.597   0.452    0.444
+offset tails and their copies  0.103   0.079    0.080   0.142   0.115    0.148   0.088   0.063    0.060
+mirror inputs of n1, p1        0.030   0.019    0.019   0.037   0.028    0.035   0.036   0.015    0.014
+mirror inputs of n2, p2        1.153   0.648    0.668   1.571   0.801    1.117   0.966   0.583    0.560
+n1 copies                      0.849   0.605    0.627   1.163   0.703    0.978   0.700   0.555    0.535
+p1 turnaround and copies       1.346   0.531    0.483   1.554   0.537    0.351   1.233   0.532    0.496
+n2 copies                      0.656   0.485    0.504   0.905   0.566    0.790   0.541   0.444    0.429
+p2 turnaround and copies       0.727   0.286    0.249   0.796   0.274    0.101   0.683   0.295    0.274
+latches                        1.260   0.625    0.617   1.647   0.750    0.909   1.062   0.561    0.532
+follower references            0.004   0.046    0.058   0.006   0.101    0.174   0.007   0.025    0.029
+switches and logic             0.000   0.000    0.000   0.000   0.000    0.000   0.001   0.001    0.000
+total width                    2.594   1.411    1.414   3.268   1.624    2.076   2.280   1.319    1.261
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
 
 .. code-block:: sh
@@ -635,14 +645,18 @@ total width                    2.287   1.298    1.292   2.778   1.449    1.795  
    python3 benches/sensitivity.py --corner tt --devices    # every device
    python3 benches/sensitivity.py --headroom --corner ff_hot --vdd 1.62
 
-The sum agrees with the Monte Carlo sigma within its sampling error (about
-13 % for 30 samples) at 0.1 V (2.29 against 2.36 at tt, 2.78 against 2.89 at
-ss_cold), and is 10 to 20 % lower between 0.7 and 1.4 V. The input pairs add
+With the 1 uA followers the sum agreed with the Monte Carlo sigma within
+its sampling error (about 13 % for 30 samples) at 0.1 V (2.29 against 2.36
+at tt, 2.78 against 2.89 at ss_cold), and was 10 to 20 % lower between 0.7
+and 1.4 V. With 3 uA the n2 mirror inputs' share doubles at 0.1 V (1.15 mV
+at tt, 1.57 mV at ss_cold), because their XM sits near the edge of triode and
+their follower bias is three times the floor. The input pairs add
 nothing to the width, as intended, and move the midpoint by 3.7 to 5.9 mV
 sigma.
 
 At 0.1 V only the p pairs conduct, G halves and every term grows. The three
-largest terms there are the p1 copies, the latch devices and the n1 copies.
+largest terms there are the latch devices, the n2 mirror inputs and the p1
+copies.
 At 0.1 V the n1 copies carry only the n1 inputs' follower floor (1.5 uA
 each), so their share is a floor term.
 
