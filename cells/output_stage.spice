@@ -9,7 +9,7 @@
 
 * PD INVERTER
 XIP PDB PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L=0.5, a 0.15 pfet leaks tens of nA at ff_hot
-XIN PDB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L=2 holds OUT for 1.5 ns after PD rises, so the control blocks its decision first
+XIN PDB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L=3 holds OUT for 1.5 ns after PD rises at ff, -40 C, so the control blocks its decision first
 
 * P INPUT PAIR
 XTP TP PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 3 uA at tt, sets the speed at ss_cold

@@ -518,3 +518,21 @@ and XMS carried less than 1e-11 nA everywhere.
    * - fs_hot
      - 402.1
      - 14.0
+
+Loops, offset-pair headroom and output clamp at the crossings
+-------------------------------------------------------------
+
+After the n2 inputs moved to their own replica tap with 3 uA followers and
+the output stages' PD inverter was slowed, the stability, headroom and clamp
+benches were run at the twelve crossings (``make crossings
+CROSSING_BENCHES="stability clamp headroom"``, extracted core, tree of
+commit 9963e5e). The other benches were not run again at the crossings.
+
+- Every mirror loop holds 59.99 degrees or more (ss_cold_high the lowest).
+- Every n2 and p2 finger keeps 35.0 mV or more of saturation margin
+  (ss_hot_low_rc at 0.1 V the lowest), against the 25 mV of the headroom rows.
+- The output stages held HL and HR for only 1.22 ns after PD at
+  ff_cold_high, against 1.5 ns, with the PD inverter's pull-down at L 2;
+  every other crossing gave 1.70 ns or more. The pull-down is now L 3, which
+  gives 1.73 ns at ff, -40 C, 1.98 V, and the project row output_clamp_cold
+  holds that case.

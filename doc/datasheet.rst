@@ -109,7 +109,8 @@ on the schematic divider).
      - INP and INM (in, a latch pair), PD (in, logic), OUT (out, logic, HL or
        HR)
      - 16 uA budget for both
-     - output_clamp, the code and wake-up rows, powerdown_current
+     - output_clamp, output_clamp_cold, the code and wake-up rows,
+       powerdown_current
 
 Operation
 ---------

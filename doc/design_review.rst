@@ -406,12 +406,12 @@ are not covered yet.
        update, and the SDC declares PD asynchronous. PD then reached D[0]
        0.63 ns after HR on the routed control at the slow corner, while the
        output stages clamped 0.37 ns after PD at ff_hot, so the output
-       stages' PD inverter was slowed to hold HL and HR for 1.77 ns or
-       more.
+       stages' PD inverter was slowed to hold HL and HR for 1.5 ns or more,
+       at ff, -40 C, 1.98 V too.
      - The control testbench's race case (PD 0 to 2 ns before decisions 1,
        4 and 8 in 0.1 ns steps, each clamp first, 294 trials) on the RTL,
-       the mapped and the routed netlist; the rows output_clamp (clamp
-       bench, at least 1.5 ns) and flow_pd_lag (PD's lag behind HL and HR at
+       the mapped and the routed netlist; the rows output_clamp and
+       output_clamp_cold (clamp bench, at least 1.5 ns) and flow_pd_lag (PD's lag behind HL and HR at
        the result flops on the routed control, at most 1 ns); pd_abort.
    * - DR29
      - The model's wake-up time is not taken from decisions

@@ -618,10 +618,13 @@ the slow corner (through the top-code logic) and 0.18 ns after at the fast
 corner, while the output stages clamped HL and HR 0.37 ns after PD at ff_hot
 (clamp bench, schematic). The unit-delay gate runs cannot show this, because
 the kit's functional models give logic gates no delay. The PD inverter's pull
--down in each output stage is now L 2 instead of L 0.15, which holds HL and
-HR for 1.77 ns after PD at ff_hot and 2.88 ns at ss_cold. The rows
-output_clamp (at least 1.5 ns) and flow_pd_lag (at most 1 ns) keep the two
-sides apart.
+-down in each output stage was made L 2 instead of L 0.15, which held HL and
+HR for 1.76 ns after PD at ff_hot and 2.77 ns at ss_cold (CI run of commit
+79b99ec). The crossings run then found 1.22 ns at ff, -40 C, 1.98 V, where
+the stage is fastest. At L 3 it holds them for 2.49 ns at ff_hot, 3.89 ns at
+ss_cold and 1.73 ns at ff, -40 C (``signoff sim``, clamp bench). The rows
+output_clamp and output_clamp_cold (at least 1.5 ns) and flow_pd_lag (at most
+1 ns) keep the two sides apart.
 
 n2 tap sized on the schematic
 -----------------------------
