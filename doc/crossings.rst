@@ -525,8 +525,8 @@ Loops, offset-pair headroom and output clamp at the crossings
 After the n2 inputs moved to their own replica tap with 3 uA followers and
 the output stages' PD inverter was slowed, the stability, headroom and clamp
 benches were run at the twelve crossings (``make crossings
-CROSSING_BENCHES="stability clamp headroom"``, extracted core, tree of
-commit 9963e5e). The other benches were not run again at the crossings.
+CROSSING_BENCHES="stability clamp headroom"``, extracted core, cells of
+commit 79b99ec). The other benches were not run again at the crossings.
 
 - Every mirror loop holds 59.99 degrees or more (ss_cold_high the lowest).
 - Every n2 and p2 finger keeps 35.0 mV or more of saturation margin
