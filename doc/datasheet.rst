@@ -19,7 +19,8 @@ table, worst case over tt, ss_cold and ff_hot unless a corner is named.
    :alt: window_core layout, 420 by 118 um
 
 The drawn core is 49844 um2 (``signoff run signoff/window_core.toml`` in the
-CI run of commit ea12144). The input and offset pairs are common-centroid with dummies at the row ends, the
+CI run of commit ea12144). The input and offset pairs are common-centroid
+with dummies at the row ends, the
 copies that feed the two latches are interleaved, and each matched group of
 nets runs on neighbouring tracks of one length.
 
