@@ -85,6 +85,22 @@ def model_code(model, params, vin, folder, *options):
     return int(codes[0])
 
 
+# SIGN-OFF INPUTS
+def run_inputs(*names):
+    """The run's header, netlist and folder, and the numbers SIGNOFF_<name> for each name."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        values = [os.environ[f"SIGNOFF_{name}"] for name in names]
+    except KeyError as error:
+        raise BlockRunError(f"{error.args[0]} is not set") from None
+    for name, value in zip(names, values):
+        if not re.fullmatch(model_params.NUMBER, value):
+            raise BlockRunError(f"SIGNOFF_{name} is not a number: {value}")
+    return header, netlist, folder, values
+
+
 # The transistor conversion's figures are printed before the block runs, so
 # they stand in the log even when a block run fails. A wake-up phase runs the
 # model through a wake-up, with wake_ns measured for it.
@@ -106,18 +122,7 @@ def main():
     parser.add_argument("--model", type=Path, default=MODEL, help="the model runner (vvp)")
     arguments = parser.parse_args()
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vin = os.environ["SIGNOFF_VIN"]
-    except KeyError as error:
-        print(f"convert: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    if not re.fullmatch(model_params.NUMBER, vin):
-        print(f"convert: SIGNOFF_VIN is not a number: {vin}", file=sys.stderr)
-        return 1
-
-    try:
+        header, netlist, folder, (vin,) = run_inputs("VIN")
         against_model(arguments.model, header, netlist, folder, vin)
     except BlockRunError as error:
         print(f"convert: {error}", file=sys.stderr)

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import convert  # noqa: E402
-import model_params  # noqa: E402
 from model_params import BlockRunError  # noqa: E402
 
 WAKEUP_FIGURES = ["time_ns", "code", "code_error"]
@@ -17,23 +14,11 @@ def main():
     parser = argparse.ArgumentParser(description="the first conversion after PD on transistors and on the model")
     parser.add_argument("--model", type=Path, default=convert.MODEL, help="the model runner (vvp)")
     arguments = parser.parse_args()
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vin = os.environ["SIGNOFF_VIN"]
-        phase = os.environ["SIGNOFF_PHASE_NS"]
-    except KeyError as error:
-        print(f"wakeup_model: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    for name, value in (("SIGNOFF_VIN", vin), ("SIGNOFF_PHASE_NS", phase)):
-        if not re.fullmatch(model_params.NUMBER, value):
-            print(f"wakeup_model: {name} is not a number: {value}", file=sys.stderr)
-            return 1
 
     # The wake-up deck prints a code of -100 for a conversion that never
     # ended, and the difference then fails.
     try:
+        header, netlist, folder, (vin, phase) = convert.run_inputs("VIN", "PHASE_NS")
         convert.against_model(arguments.model, header, netlist, folder, vin, bench="wakeup",
                               params=[("phase_ns", phase)], names=WAKEUP_FIGURES, wake_phase=phase)
     except BlockRunError as error:
