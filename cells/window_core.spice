@@ -17,8 +17,8 @@ XK G PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 .subckt input_n_slow D G VC PBIAS PD AVDD AVSS
 XM D SENSE AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset chain, large area
 RLOOP G SENSE sky130_fd_pr__res_generic_m1 w=0.4 l=0.8
-XC G VC D AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB G PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, its error reaches every copy
+XC G VC D AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; replica's current density
+XB G PBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, 1 uA took 1 us to bring G up after PD
 XK G PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends input_n_slow
 
@@ -204,6 +204,12 @@ XEQR RP EQ RM AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.5
 XEQRP RP CLKB RM AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POWER-DOWN CLAMPS
+* The offset pairs' tails are held at the rail beyond their gates, so the
+* pairs are off with no channel. A floating TP2 rose to 1.5 V, and the charge
+* of the inverted p2 channel (5200 um2) held the p2 drains out of regulation
+* for about 1 us after PD.
+XPT2 TP2 PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPN2 TN2 PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD1 LP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD2 LM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD3 RP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

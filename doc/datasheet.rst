@@ -102,7 +102,7 @@ on the schematic divider).
      - VDAC and VHOLD (in, 0 to 1.5 V), OFFN_P to OFFP_M (in, taps), NBIAS
        and PBIAS (in), PD and CLK (in, logic, latches shorted while CLK is
        high), LP, LM, RP, RM (out, latch nodes near 0.45 to 0.9 V)
-     - about 202 uA (window_core notes), 260 uA budget
+     - about 220 uA (window_core notes), 260 uA budget
      - window_width, window_rails, window_clocked, mirror_stability,
        pair_headroom_low_supply, pair_headroom_cold, the code rows,
        active_power
@@ -127,7 +127,9 @@ registered at the next rising edge (E1 to E8).
 A START is taken only if a falling edge of CLK has seen PD low since PD was
 last high, so when PD falls late in a clock period the conversion starts one
 clock later. A one-shot of about 15 ns in the bias drives the comparator's bias
-lines right after PD falls.
+lines right after PD falls. In power-down the comparator clamps its offset
+pairs' tails beyond their gates, so those pairs hold no channel charge when
+PD falls.
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +554,9 @@ Known limits
 
 - The window under mismatch is wider than planned (30 samples spanned
   -1.25 to 16.75 mV in the CI run of commit 79b99ec, see the window_core
-  notes), so the window_width row is not met at any corner. The n2 inputs'
-  follower bias, which the wake-up needs, reaches the latches as a floor.
+  notes), so the window_width row is not met at any corner. The mirror
+  inputs' 3 uA follower bias, which the wake-up needs, reaches the latches as
+  a floor.
 - The drawn core couples its wiring onto VHOLD. A trim capacitor centres the
   pedestal within its 0.15 LSB budget at the sign-off corners, but it still
   misses at four cold or skewed crossings (see the crossings notes), and the

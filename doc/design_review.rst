@@ -487,3 +487,10 @@ are not covered yet.
      - Rows on transistor transitions, and a model that carries what moves
        them.
      - Not covered yet.
+   * - DR35
+     - Low first codes after wake-up
+     - At ss_cold 0.099609 V converted to 15 after PD, at phase_ns 48 and 52.
+     - serious
+     - Offset pairs' tails clamped beyond their gates in power-down; p2
+       followers at 3 uA.
+     - wakeup_low, every corner.

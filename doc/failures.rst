@@ -528,10 +528,10 @@ Two trials on the run decks of the ff_hot run (extracted core with XB at
   every clock period and never settle within 2 us, and the p taps take
   815 ns.
 
-Next step: the core must keep its offset pairs' tails and drains near their
-operating levels in power-down (a clamp of TP2 to AVSS and of TN2 to AVDD
-with PD, or a tail that stays in regulation), which is a change to the drawn
-window_core. Until then divider_wake and divider_wake_low_supply stand in the pending list.
+The core now clamps TP2 to AVSS and TN2 to AVDD in power-down (see First
+code after wake-up at low codes, ss_cold). That shortens the taps' wake-up
+but does not meet 20 ns, so divider_wake and divider_wake_low_supply stay in
+the pending list.
 
 Start-up after the slow p-type inputs' XB went to 3 uA
 -------------------------------------------------------
@@ -669,10 +669,12 @@ conversion (decisions bench, extracted core). At tt the p pair's difference
 falls from +2.6 mV to -4.5 mV over the conversion and returns about 760 ns
 after PD. The cause is the one that divider_wake records: the p2 tail floats
 near AVDD in power-down, and the offset pairs' gate charge kicks the taps on
-wake. On transistors the first code after wake-up is one LSB off at 0.744 and
-0.75 V at every corner, while the model, which has no tap error, gives the
-ideal code. That agrees with the tap error but does not prove it. No fix is
-made yet, and divider_decisions stands in the pending list.
+wake. On transistors the first code after wake-up was one LSB off at 0.744
+and 0.75 V at every corner, while the model, which has no tap error, gave the
+ideal code. That agrees with the tap error but does not prove it. The tail
+clamps made for the low codes (see First code after wake-up at low codes,
+ss_cold) reduce the tap error, and divider_decisions stays in the pending
+list.
 
 Model outputs left clamped after a short PD pulse
 -------------------------------------------------
@@ -712,3 +714,57 @@ the n2 input device XM keeps 6.7 mV at 1.4 V (``signoff sim`` on a copy of
 the cell). The larger follower bias widens the window's spread again (ss_cold
 at 0.1 and 0.3 V: 0.81 to 13.50 mV with 2 uA against 0.26 to 10.07 mV with
 1 uA, 30 samples, XC at W 4).
+
+First code after wake-up at low codes, ss_cold
+----------------------------------------------
+
+The wake-up rows converted only codes 0, 120 to 127 and 255, where the first
+conversion ends at the first decision or runs to a rail. Low codes are
+decided at the fourth to eighth decision, 350 to 850 ns after PD, where only
+the p pairs conduct. The row wakeup_low (codes 8 to 48, PD 2 ns either side
+of a falling CLK edge) then failed at ss_cold: 0.099609 V (code 17) converted
+to 15 at phase_ns 48 and 52, and 8 of the other 10 points read one code low
+(``signoff sim signoff/ennbisect.toml wakeup --corner ss_cold`` at the row's
+points, extracted core). The next conversion at the same input was right.
+
+Cause. In power-down the p taps rest at AVSS, and the p2 tail TP2 floated to
+about 1.48 V at ss_cold, so the p2 pair (5200 um2) held an inverted channel.
+After PD fell the p2 drains followed TP2 and stayed out of regulation for
+about 1.2 us (DP2A at 1.44 V 450 ns after PD against 0.21 V settled), and the
+p2 followers slewed their gates on 1 uA. A diagnostic deck outside the
+project (the core, the bias, the divider and the output stages, the latches
+shorted, PD falling at 0) put the window at 0.1 V 9 to 12 mV wide of its
+settled value 400 to 450 ns after PD. The bias lines recover slowly as well
+(PBIAS 8 mV low at 400 ns), but they are not what moved this decision.
+
+Attempts at ss_cold, at the row's points:
+
+1. Ideal bias lines held at their settled values from PD falling (the bias
+   cell replaced by sources in the run deck): 0.099609 V at phase_ns 48 gave
+   14, worse. With the bias cell left on through power-down the same point
+   gave 16, but only because the held input had dropped 1.4 LSB to
+   15.6 LSB. A faster bias is therefore not the fix.
+2. The tails clamped in power-down beyond their gates, TP2 to AVSS and TN2 to
+   AVDD, appended to the extracted netlist: 0.099609 V gave 16, but
+   0.046875 V at phase_ns 52 gave 5 (3 LSB) and 0.070312 V at phase_ns 48
+   gave 10 (2 LSB). The p2 followers still brought their gates up on 1 uA.
+3. The clamps and the p2 followers at 3 uA like the other inputs (XB at W 6
+   and L 5, XC at W 6 to keep the replica's current density), drawn and
+   extracted: wakeup_low is met at tt, ss_cold and ff_hot (one code at
+   worst, ss_cold) and at the twelve crossings of ``crossings/crossings.toml``.
+
+Fix: attempt 3. Between the row's points, 16 codes from 4 to 96, each at its
+centre and 0.35 LSB above, with phase_ns 48 and 52 (64 wake-ups a corner)
+stay within one code: 11 wake-ups one code off at ss_cold, 2 at tt and 19
+at ff_hot (``signoff sim signoff/ennbisect.toml wakeup --corner C --at vin=...
+--at phase_ns=48,52 --samples 0``, extracted core). Steady-state conversions
+at ss_cold are already one code low at several of those levels.
+
+Every wake-up row is met at the three corners (wakeup_mid now 0 LSB at
+ss_cold). The clamps also shorten the offset taps' wake-up: divider_wake
+came down from 649 to 1153 ns to 295 to 369 ns, and divider_decisions from
+120 to 325 % to 77 to 143 % of LSB/2 (``signoff sim`` of the divider and
+decisions benches, extracted core), both still missed. The cost is active
+power, 0.417 to 0.436 mW at tt, and the p2 inputs' larger floor in the
+window's spread: 30 samples at ss_cold span -1.05 to 10.43 mV at 0.1, 0.75
+and 1.4 V, with sigma 3.10, 1.54 and 2.07 mV.

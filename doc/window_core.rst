@@ -22,7 +22,9 @@ positive where one pair type is off.
 The latches are shorted while CLK is high, when the DAC and the mirrors
 settle, and decide in the low half. Each latch node has a PD clamp, so in
 power-down all four nodes sit at AVSS and both output stages read a defined
-state.
+state. In power-down the offset pairs' tails are also clamped beyond their
+gates (TP2 to AVSS, TN2 to AVDD), so the pairs hold no channel charge when PD
+falls.
 
 The figures in the design sections below are from schematic runs with
 estimated wire loads, made before the core was drawn. The Layout section at
@@ -62,11 +64,14 @@ gate sits at a replica reference (VCN, VCP or VCP2). XC holds the pair drain
 D one Vsg (or Vgs) from the reference, near 0.2 V for the p pairs, near 0.4 V
 below AVDD for n1 and near 0.3 V below AVDD for n2. The follower bias XB also
 flows through XM and reaches every copy as a floor. The fast inputs (n1, p1)
-take 3 uA so that G follows a DAC step. The p2 inputs take 1 uA, because
-their bias error reaches both latches with opposite signs and counts in the
-width. The n2 inputs need 3 uA as well, or the decisions in the first
-200 ns after PD falls are wrong at ss_cold (failure notes). Each loop closes through RLOOP, a short metal-1 strip where the
-stability bench injects its test signals.
+take 3 uA so that G follows a DAC step. The p2 inputs also take 3 uA. With
+1 uA their gates could not come up after PD falls, the p2 drains stayed out
+of regulation for about 1 us, and low codes converted two codes low at
+ss_cold. Their bias error reaches both latches with opposite signs and counts
+in the width. The n2 inputs need 3 uA as well, or the decisions in the first
+200 ns after PD falls are wrong at ss_cold (failure notes). Each loop closes
+through RLOOP, a short metal-1 strip where the stability bench injects its
+test signals.
 
 Each reference is a diode-connected replica of XC at the followers' current
 density, standing on a resistor that carries the replica's 2 uA, so D sits
@@ -82,10 +87,11 @@ XC would lower D and take room from the pair.
 Branch currents
 ---------------
 
-One device of each branch at tt with VDAC and VHOLD at 0.75 V. The margin is
-``|Vds| - |Vdsat|`` in mV. The offset pairs and their tails are split into
-fingers (four for n2, eight for p2, two for each tail), and the table gives
-one finger.
+One device of each branch at tt with VDAC and VHOLD at 0.75 V (schematic core,
+``python3 benches/sensitivity.py --headroom --corner tt --vcm 0.75``). The
+margin is ``|Vds| - |Vdsat|`` in mV. The offset pairs and their tails are
+split into fingers (four for n2, eight for p2, two for each tail), and the
+table gives one finger.
 
 =====================  =============  ============  ============
 Branch (one device)    Current, uA    gm/Id, 1/V    Margin, mV  
@@ -97,32 +103,31 @@ p1                     6.1            16.9          809
 n2 tail                7.6            7.6           683         
 n2                     1.9            21.2          570         
 p2 tail                5.3            6.9           853         
-p2                     0.6            18.2          366         
+p2                     0.6            18.2          358         
 n1 mirror input        11.4           6.6           130         
 n1 follower            4.0            11.3          787         
 n2 mirror input        11.8           6.9           27          
 n2 follower            4.0            11.1          887         
 p1 mirror input        8.8            8.8           76          
 p1 follower            2.7            18.0          396         
-p2 mirror input        6.1            9.9           89          
-p2 follower            0.9            17.5          361         
+p2 mirror input        7.8            8.7           75          
+p2 follower            2.7            18.0          384         
 p1 turnaround copy     8.9            8.9           313         
 p1 turnaround          8.9            7.5           1065        
-p2 turnaround copy     3.1            10.0          374         
-p2 turnaround          3.1            8.8           1063        
-n1 latch copy          5.9            6.6           599         
-p1 latch copy          4.6            7.4           627         
-latch diode            7.6            4.6           600         
+p2 turnaround copy     4.0            8.8           322         
+p2 turnaround          4.0            7.8           1070        
+n1 latch copy          5.9            6.6           589         
+p1 latch copy          4.6            7.4           617         
+latch diode            8.0            4.5           602         
 =====================  =============  ============  ============
 
-The core draws 198 uA from AVDD at tt with both inputs at 0.75 V (operating
-point with the core on its own supply), against a budget of 260 uA. The n2
-inputs' follower bias went from 1 to 3 uA each and back to 1 uA with VCP2. The power
-bench gave 0.362 mW of AVDD and VREF power for back-to-back conversions at
-tt with the 400 fF DAC unit (schematic), and the CI run of commit f7ecbf9
-gives 0.397 mW with the 813 fF unit and the drawn core (extracted), against
-0.65 mW. With VCP2 the power bench gives 0.398 mW at tt (extracted core,
-``signoff sim signoff/ennbisect.toml power --corner tt``).
+The core draws 220 uA from AVDD at tt with both inputs at 0.75 V (schematic
+operating point of the window bench's circuit with the core on its own
+supply), against a budget of 260 uA. With every follower at 3 uA and the
+tail clamps the power bench gives 0.436 mW of AVDD and VREF power for
+back-to-back conversions at tt, against 0.65 mW (drawn core extracted, the
+other blocks as schematics, ``signoff sim signoff/ennbisect.toml power
+--corner tt --samples 0``).
 
 Headroom
 --------
@@ -142,24 +147,24 @@ n1                    1296 (0.0)    1296 (0.0)    582 (7.3)     494 (7.3)
 p1 tail               771 (8.3)     689 (8.3)     -171 (0.0)    -171 (0.0)  
 p1                    413 (4.1)     497 (4.1)     1367 (0.0)    1367 (0.0)  
 n2 tail               1138 (0.0)    1138 (0.0)    671 (7.4)     670 (7.4)   
-n2                    226 (0.0)     226 (0.0)     521 (1.9)     522 (1.9)   
+n2                    225 (0.0)     225 (0.0)     521 (1.9)     522 (1.9)   
 p2 tail               616 (3.3)     616 (3.3)     1108 (0.0)    1108 (0.0)  
-p2                    576 (0.4)     576 (0.4)     242 (0.0)     242 (0.0)   
+p2                    564 (0.4)     564 (0.4)     229 (0.0)     229 (0.0)   
 n1 mirror input       160 (3.6)     160 (3.6)     76 (10.8)     76 (10.9)   
 n1 follower           883 (3.6)     883 (3.6)     994 (3.5)     995 (3.5)   
 n2 mirror input       75 (3.6)      75 (3.6)      -5 (11.2)     -5 (11.2)   
 n2 follower           965 (3.6)     965 (3.6)     1073 (3.6)    1074 (3.6)  
 p1 mirror input       87 (6.0)      87 (6.0)      138 (1.9)     138 (1.9)   
 p1 follower           481 (1.9)     481 (1.9)     406 (1.9)     406 (1.9)   
-p2 mirror input       93 (3.8)      93 (3.8)      149 (0.7)     149 (0.7)   
-p2 follower           450 (0.7)     450 (0.7)     357 (0.7)     357 (0.7)   
+p2 mirror input       91 (5.0)      91 (5.0)      135 (1.9)     135 (1.9)   
+p2 follower           462 (1.9)     462 (1.9)     398 (1.9)     398 (1.9)   
 p1 turnaround copy    149 (6.1)     149 (6.1)     291 (1.9)     291 (1.9)   
 p1 turnaround         1173 (6.1)    1173 (6.1)    1148 (1.9)    1148 (1.9)  
-p2 turnaround copy    208 (1.9)     209 (1.9)     373 (0.3)     373 (0.3)   
-p2 turnaround         1166 (1.9)    1166 (1.9)    1125 (0.3)    1125 (0.3)  
-n1 latch copy         653 (1.9)     653 (1.9)     519 (5.6)     518 (5.7)   
-p1 latch copy         619 (3.1)     620 (3.1)     637 (1.0)     637 (1.0)   
-latch diode           646 (3.4)     646 (3.4)     657 (4.9)     657 (4.9)   
+p2 turnaround copy    171 (2.5)     171 (2.5)     290 (0.9)     290 (0.9)   
+p2 turnaround         1173 (2.5)    1173 (2.5)    1150 (0.9)    1150 (0.9)  
+n1 latch copy         645 (1.9)     645 (1.9)     513 (5.6)     512 (5.7)   
+p1 latch copy         612 (3.1)     612 (3.1)     631 (1.0)     630 (1.0)   
+latch diode           647 (3.6)     647 (3.6)     659 (5.1)     659 (5.2)   
 ====================  ============  ============  ============  ============
 
 At ff_hot taken at 1.62 V (85 C):
@@ -174,22 +179,22 @@ p1                    -32 (7.3)     46 (7.3)      1110 (5.5)     1177 (3.8)
 n2 tail               1136 (0.0)    1134 (0.0)    671 (8.8)      670 (8.8)   
 n2                    98 (0.0)      100 (0.0)     305 (2.3)      305 (2.3)   
 p2 tail               790 (6.6)     790 (6.6)     847 (4.9)      911 (3.2)   
-p2                    156 (0.8)     156 (0.8)     147 (0.6)      135 (0.4)   
+p2                    152 (0.8)     152 (0.8)     143 (0.6)      131 (0.4)   
 n1 mirror input       248 (4.1)     248 (4.1)     134 (12.7)     134 (12.7)  
 n1 follower           498 (4.1)     498 (4.1)     652 (4.0)      653 (4.0)   
 n2 mirror input       131 (4.1)     131 (4.1)     24 (13.1)      23 (13.1)   
 n2 follower           612 (4.1)     612 (4.1)     760 (4.1)      761 (4.1)   
 p1 mirror input       38 (10.5)     38 (10.5)     60 (8.7)       81 (7.0)    
 p1 follower           351 (3.2)     351 (3.2)     325 (3.2)      299 (3.2)   
-p2 mirror input       56 (7.6)      56 (7.6)      81 (5.8)       108 (4.2)   
-p2 follower           313 (1.1)     313 (1.1)     282 (1.1)      250 (1.1)   
+p2 mirror input       32 (9.7)      32 (9.7)      54 (7.9)       77 (6.4)    
+p2 follower           345 (3.2)     345 (3.2)     318 (3.2)      291 (3.2)   
 p1 turnaround copy    135 (10.7)    135 (10.7)    185 (8.8)      237 (7.1)   
 p1 turnaround         967 (10.7)    967 (10.7)    960 (8.8)      953 (7.1)   
-p2 turnaround copy    194 (3.8)     195 (3.8)     255 (2.9)      318 (2.1)   
-p2 turnaround         969 (3.8)     969 (3.8)     959 (2.9)      949 (2.1)   
-n1 latch copy         586 (2.1)     586 (2.1)     373 (6.5)      394 (6.6)   
-p1 latch copy         494 (5.5)     494 (5.5)     420 (4.5)      463 (3.6)   
-latch diode           517 (5.3)     517 (5.3)     537 (8.1)      533 (7.5)   
+p2 turnaround copy    130 (4.9)     130 (4.9)     182 (4.0)      235 (3.2)   
+p2 turnaround         977 (4.9)     977 (4.9)     970 (4.0)      963 (3.2)   
+n1 latch copy         570 (2.1)     570 (2.1)     360 (6.5)      380 (6.6)   
+p1 latch copy         478 (5.5)     478 (5.5)     407 (4.5)      450 (3.6)   
+latch diode           521 (5.7)     520 (5.7)     540 (8.5)      536 (7.9)   
 ====================  ============  ============  =============  ============
 
 A branch that shows 0.0 uA is off at that level, and its margin means
@@ -212,25 +217,26 @@ n2 mirror input       13.6           7.7              10.0          6.0
 n2 follower           13.9           13.9             9.6           9.7           
 p1 mirror input       12.4           19.3             7.0           7.8           
 p1 follower           22.5           22.5             15.5          15.5          
-p2 mirror input       14.3           23.5             7.9           9.0           
-p2 follower           21.6           21.6             15.3          15.3          
+p2 mirror input       12.8           18.5             6.8           7.7           
+p2 follower           22.5           22.6             15.5          15.5          
 p1 turnaround copy    12.5           19.3             7.2           8.0           
 p1 turnaround         10.3           16.0             6.3           6.9           
-p2 turnaround copy    14.4           23.4             8.0           9.1           
-p2 turnaround         12.3           20.0             7.2           8.1           
+p2 turnaround copy    12.9           18.5             7.0           7.8           
+p2 turnaround         11.0           15.9             6.4           7.1           
 n1 latch copy         12.5           7.7              9.3           5.7           
 p1 latch copy         10.1           15.7             6.2           6.8           
-latch diode           8.5            7.1              4.9           3.9           
+latch diode           8.3            6.9              4.7           3.8           
 ====================  =============  ===============  ============  ==============
 
 The tight branches at the two ends are:
 
-- the p1 mirror input, 38 mV at ff_hot, 1.62 V and 0 V with 10.5 uA,
+- the p1 and p2 mirror inputs, 38 and 32 mV at ff_hot, 1.62 V and 0 V with
+  10.5 and 9.7 uA,
 - the n1 mirror input, 76 mV at ss_cold and 1.4 V with 10.8 uA,
 - the n2 mirror input, 5 mV into triode at ss_cold and 1.4 V with 11.2 uA
   (6.7 mV saturated on the extracted core), which shares the drop below AVDD
   with the n2 pair (see Mirror inputs),
-- the p1 turnaround copy, 135 mV at ff_hot, 1.62 V and 0 V,
+- the p1 and p2 turnaround copies, 135 and 130 mV at ff_hot, 1.62 V and 0 V,
 - p1 itself, 32 mV into triode at ff_hot, 1.62 V and 0 V (46 mV saturated
   at 0.1 V), because the n-type inputs hold its drain near 0.2 V,
 - the n1 tail, which is at the edge of triode from 0.75 V down at tt. Its
@@ -238,36 +244,36 @@ The tight branches at the two ends are:
   copies the current that flows in n1.
 
 The tables above are schematic operating points (``python3
-benches/sensitivity.py --headroom``). The headroom bench reads the same
-margin on the extracted core for every finger of the four pairs and of the
-n2 and p2 mirror inputs, which it finds by their nets, and prints the worst
-finger of each group (``offset_margin_mv`` is the worse of n2 and p2). With
-the n2 tail off the n2 source floats at a level that leakage sets, 1.18 V in
-the schematic and 1.24 V in the extracted core at ff, 85 C, 1.62 V, so the
-extracted n2 margin at 0.1 V is the smaller one. Worst finger in mV
-(``signoff sim`` of the headroom bench, extracted core, with the 1 uA
-follower):
+benches/sensitivity.py --headroom --corner ss_cold --vcm 0,0.1,1.4,1.5``, and
+``--corner ff_hot --vdd 1.62`` with the same common modes). The headroom bench
+reads the same margin on the extracted core for every finger of the four pairs
+and of the n2 and p2 mirror inputs, which it finds by their nets, and prints
+the worst finger of each group (``offset_margin_mv`` is the worse of n2 and
+p2). With the n2 tail off the n2 source floats at a level that leakage sets,
+1.18 V in the schematic and 1.24 V in the extracted core at ff, 85 C, 1.62 V,
+so the extracted n2 margin at 0.1 V is the smaller one. Worst finger in mV
+(``signoff sim signoff/ennbisect.toml headroom --corner ff_hot --at vdd=1.62
+--samples 0``, and ``--corner ss_cold``, on the extracted core as drawn, with
+every follower at 3 uA and schematic neighbours):
 
 ===============  ===============  ===============  ===========  ===========
 Group            ff_hot 1.62 0.1  ff_hot 1.62 1.4  ss_cold 0.1  ss_cold 1.4
 ===============  ===============  ===============  ===========  ===========
-n2               39               299              199          499
-p2               158              149              573          253
-n2 mirror input  191              62               139          41
-p2 mirror input  49               74               92           151
+n2               46               306              210          511
+p2               154              146              561          240
+n2 mirror input  130              27               85           7
+p2 mirror input  26               48               90           137
 ===============  ===============  ===============  ===========  ===========
 
-The p2 pair keeps at least 149 mV, so its inputs keep VCN. The n2 pair's 39 mV
-at 0.1 V and its input's 41 mV at ss_cold and 1.4 V are the two ends of the
-130 kOhm tap (with the 3 uA follower on VCP the n2 pair had 6.6 mV there).
-With the 3 uA follower on VCP2 and XC at W 12 the n2 pair keeps 45.9 mV at
-ff, 85 C, 1.62 V and 0.1 V (CI run of commit 79b99ec), and the n2 input
-26.7 mV there at 1.4 V and 6.7 mV at ss_cold and 1.4 V (``signoff sim`` of the
-same cell). The n2 input at ss_cold and 1.4 V is the branch with the least
-margin in the core, and no row holds it yet.
+The p2 pair keeps at least 146 mV, so its inputs keep VCN. The n2 pair's
+45.9 mV at ff_hot, 1.62 V and 0.1 V and its input's 6.7 mV at ss_cold and
+1.4 V are the two ends of the 130 kOhm tap (with the 3 uA follower on VCP the
+n2 pair had 6.6 mV there). The n2 input at ss_cold and 1.4 V is the branch
+with the least margin in the core. The p2 input comes next with 25.7 mV at
+ff_hot, 1.62 V and 0.1 V. No row holds either input yet.
 
 These margins set the gm/Id of the mirrors. At tt the mirror inputs and
-copies run at gm/Id 6.6 to 10 and the latch diodes at 4.8, against 20.8 for
+copies run at gm/Id 6.6 to 8.9 and the latch diodes at 4.5, against 20.8 for
 n1 and 16.9 for p1. Twice the length on the n1 mirror input and its copies
 (gm/Id near 7 at ss_cold) left the n1 input 28 mV at ss_cold and 1.4 V, and
 those nodes then did not settle within the high half of the clock (see
@@ -319,20 +325,21 @@ channel loaded D, and the pole at D came down to the loop's unity gain. A
 3 uA follower bias raised D by XC's larger Vsg (drains at 1.283 V, 58.8
 degrees), but that bias reaches the latches as a floor. The n2 drains now
 take their own reference VCP2 (see Mirror inputs). The follower first went
-back to 1 uA (XB of input_p_slow at W 2 and L 10), which the tables below
-were run with, but then the first code after a wake-up at ss_cold with PD
-2 ns after a rising edge was two codes low, and with 2 uA the decisions at
-LSB/2 of overdrive were wrong until 222 ns after PD at ss_cold (failure
-notes). It now runs 3 uA (XB at W 3 and L 5, XC widened to W 12 to keep the
-replica's current density). With 2 uA and XC at W 8 every loop held 62.0
-degrees or more at ff, 85 C, 1.62 V over the three common modes (``signoff
-sim signoff/ennbisect.toml stability --corner ff_hot --at vdd=1.62``,
-extracted core). The CI run's figure for 3 uA is in the results table.
+back to 1 uA (XB of input_p_slow at W 2 and L 10), but then the first code
+after a wake-up at ss_cold with PD 2 ns after a rising edge was two codes
+low, and with 2 uA the decisions at LSB/2 of overdrive were wrong until
+222 ns after PD at ss_cold (failure notes). It now runs 3 uA (XB at W 3 and
+L 5, XC widened to W 12 to keep the replica's current density). With 2 uA
+and XC at W 8 every loop held 62.0 degrees or more at ff, 85 C, 1.62 V over
+the three common modes (``signoff sim signoff/ennbisect.toml stability
+--corner ff_hot --at vdd=1.62``, extracted core). The CI run's figure for
+3 uA is in the results table.
 
 The first table gives the lowest margin of each loop over 0.1, 0.75 and
-1.4 V with VCP2, extracted core with schematic neighbours (``signoff sim
-signoff/ennbisect.toml stability --corner C --at vcm=V --samples 0``, and
-``--at vdd=1.62`` for the last row). The crossings table was made with the
+1.4 V with VCP2 and every follower at 3 uA, extracted core with schematic
+neighbours (``signoff sim signoff/ennbisect.toml stability --corner C
+--samples 0 -j 2``, which runs the rows' common modes, and ``--corner ff_hot
+--at vdd=1.62`` for the last row). The crossings table was made with the
 3 uA follower on the tree of the commit "Stability bench by double
 injection; n2 inputs' follower at 3 uA for 1.62 V and 85 C" (``make
 crossings``) and has not been run again.
@@ -350,41 +357,41 @@ crossings``) and has not been run again.
      - xip2a
      - xip2b
    * - tt
-     - 72.0
-     - 71.6
-     - 57.3
-     - 57.1
-     - 69.2
-     - 67.3
-     - 61.9
-     - 60.9
+     - 72.6
+     - 72.1
+     - 65.7
+     - 65.2
+     - 68.9
+     - 67.5
+     - 68.6
+     - 67.9
    * - ss_cold
-     - 74.7
-     - 74.4
-     - 60.6
-     - 60.3
+     - 75.2
+     - 74.8
+     - 68.5
+     - 68.0
+     - 66.9
+     - 65.5
+     - 67.9
      - 67.1
-     - 65.3
-     - 61.4
-     - 60.4
    * - ff_hot
-     - 71.0
-     - 70.5
-     - 55.6
-     - 55.5
-     - 70.8
-     - 69.0
-     - 63.6
-     - 62.9
-   * - ff_hot at 1.62 V
-     - 71.4
-     - 70.9
-     - 55.4
-     - 55.2
+     - 71.6
      - 71.1
-     - 69.3
-     - 63.6
-     - 62.9
+     - 64.3
+     - 63.8
+     - 70.5
+     - 69.1
+     - 69.7
+     - 69.1
+   * - ff_hot at 1.62 V
+     - 72.0
+     - 71.5
+     - 64.3
+     - 63.8
+     - 70.9
+     - 69.4
+     - 70.0
+     - 69.5
 
 .. list-table:: Phase margin at the crossings with the 3 uA follower, degrees (extracted core)
    :header-rows: 1
@@ -507,15 +514,16 @@ crossings``) and has not been run again.
      - 62.2
      - 61.3
 
-The p-type inputs of the n1 currents have the most margin and the n-type
-inputs of the p2 currents about 60 degrees at every corner. With VCP2 the n2
-loops are lowest at ff_hot from 0.75 V up (55.2 degrees), where XM carries
-the whole n2 current, and read 66.0 degrees at ff, 85 C, 1.62 V and 0.1 V.
-With the 3 uA follower they were lowest at ss_hot_low_rc (51.5 degrees at
-0.1 V), where the n2 pair had the least voltage across it. At tt and 0.1 V unity gain lies between 3.4 MHz
-(p2) and 23 MHz (p1). The whole turn of phase near 150 kHz that the
-series-source method showed for the n1 loops at 0.1 V does not appear with
-double injection (phase at unity -103 degrees at tt).
+The p-type inputs of the n1 currents have the most margin, and the n-type
+inputs of the p2 currents keep 67.1 degrees or more at the four corners of the
+first table. With VCP2 the n2 loops are lowest at ff_hot from 0.75 V up
+(63.8 degrees), where XM carries the whole n2 current, and read 67.3 degrees
+at ff, 85 C, 1.62 V and 0.1 V. On VCP with the 3 uA follower (crossings
+table) they were lowest at ss_hot_low_rc (51.5 degrees at 0.1 V), where the
+n2 pair had the least voltage across it. At tt and 0.1 V unity gain lies
+between 4.3 MHz (p2) and 23 MHz (p1). The whole turn of phase near 150 kHz
+that the series-source method showed for the n1 loops at 0.1 V does not
+appear with double injection (phase at unity -103 degrees at tt).
 
 The 3 uA follower cost power and clocked window. A first
 version of XB at W 6 and L 10 loaded NBIAS with 0.7 pF more and pushed the
@@ -535,8 +543,7 @@ unchanged, but moved the clocked window after code 63 to 4.86 mV at tt and
 clocked window after the step to code 63 reads 4.17 mV at tt,
 5.79 mV at ss_cold and 3.50 mV at ff_hot, and 0.54 mV after code 191 at tt
 (0.46 mV with the 3 uA follower), from ``window_clocked`` with ``--samples
-0`` on the extracted core. The drawn core is now 51030 um2 (``signoff run signoff/window_core.toml``,
-SIGNOFF PASS).
+0`` on the extracted core.
 
 Window under mismatch
 ---------------------
@@ -616,47 +623,51 @@ ss_cold and from 2.58 to 2.20 mV at tt. window_rails is met at every corner
 The share of each device group comes from the sensitivity deck, which puts
 1 mV in series with every gate of the core, one at a time, and scales each
 threshold shift by the kit's sigma for that device. Width sigma in mV,
-root-sum-square within each group, at 0.1, 0.75 and 1.4 V, with the n2
-followers at 3 uA (``make sensitivity``, schematic core of commit 79b99ec):
+root-sum-square within each group, at 0.1, 0.75 and 1.4 V, with every
+follower at 3 uA (``make sensitivity`` at each corner, schematic core as it
+stands in ``cells/window_core.spice``). The tail clamps XPT2 and XPN2 fall in
+none of the script's groups and are listed as other:
 
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
 Group                          tt 0.1  tt 0.75  tt 1.4  ss 0.1  ss 0.75  ss 1.4  ff 0.1  ff 0.75  ff 1.4
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
-input pairs n1, p1             0.000   0.006    0.012   0.000   0.012    0.001   0.006   0.003    0.002
-input pair tails               0.006   0.003    0.005   0.013   0.008    0.011   0.003   0.001    0.002
-offset pairs n2, p2            0.556   0.454    0.468   0.506   0.482    0.687   0.597   0.452    0.444
-offset tails and their copies  0.103   0.079    0.080   0.142   0.115    0.148   0.088   0.063    0.060
+input pairs n1, p1             0.000   0.005    0.012   0.000   0.012    0.001   0.006   0.004    0.002
+input pair tails               0.006   0.003    0.005   0.013   0.008    0.011   0.004   0.002    0.002
+offset pairs n2, p2            0.558   0.454    0.469   0.505   0.482    0.687   0.607   0.454    0.446
+offset tails and their copies  0.104   0.079    0.080   0.141   0.115    0.148   0.092   0.064    0.061
 mirror inputs of n1, p1        0.030   0.019    0.019   0.037   0.028    0.035   0.036   0.015    0.014
-mirror inputs of n2, p2        1.153   0.648    0.668   1.571   0.801    1.117   0.966   0.583    0.560
+mirror inputs of n2, p2        1.304   0.692    0.710   1.716   0.836    1.159   1.128   0.635    0.608
 n1 copies                      0.849   0.605    0.627   1.163   0.703    0.978   0.700   0.555    0.535
-p1 turnaround and copies       1.346   0.531    0.483   1.554   0.537    0.351   1.233   0.532    0.496
+p1 turnaround and copies       1.347   0.531    0.483   1.554   0.537    0.351   1.233   0.532    0.496
 n2 copies                      0.656   0.485    0.504   0.905   0.566    0.790   0.541   0.444    0.429
-p2 turnaround and copies       0.727   0.286    0.249   0.796   0.274    0.101   0.683   0.295    0.274
-latches                        1.260   0.625    0.617   1.647   0.750    0.909   1.062   0.561    0.532
-follower references            0.004   0.046    0.058   0.006   0.101    0.174   0.007   0.025    0.029
-switches and logic             0.000   0.000    0.000   0.000   0.000    0.000   0.001   0.001    0.000
-total width                    2.594   1.411    1.414   3.268   1.624    2.076   2.280   1.319    1.261
+p2 turnaround and copies       0.831   0.328    0.297   0.927   0.320    0.224   0.773   0.334    0.311
+latches                        1.301   0.638    0.630   1.700   0.764    0.928   1.098   0.573    0.543
+follower references            0.008   0.046    0.058   0.006   0.101    0.174   0.007   0.026    0.030
+switches and logic             0.000   0.000    0.000   0.000   0.000    0.000   0.000   0.000    0.001
+other (XPT2, XPN2)             0.000   0.000    0.000   0.000   0.000    0.000   0.000   0.000    0.000
+total width                    2.715   1.446    1.449   3.399   1.657    2.117   2.399   1.358    1.297
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
 
 .. code-block:: sh
 
    make sensitivity                              # tt
    make sensitivity SENSITIVITY_CORNER=ss_cold
+   make sensitivity SENSITIVITY_CORNER=ff_hot
    python3 benches/sensitivity.py --corner tt --devices    # every device
-   python3 benches/sensitivity.py --headroom --corner ff_hot --vdd 1.62
+   python3 benches/sensitivity.py --headroom --corner ff_hot --vdd 1.62 --vcm 0,0.1,1.4,1.5
 
 With the 1 uA followers the sum agreed with the Monte Carlo sigma within
 its sampling error (about 13 % for 30 samples) at 0.1 V (2.29 against 2.36
 at tt, 2.78 against 2.89 at ss_cold), and was 10 to 20 % lower between 0.7
-and 1.4 V. With 3 uA the n2 mirror inputs' share doubles at 0.1 V (1.15 mV
-at tt, 1.57 mV at ss_cold), because their XM sits near the edge of triode and
-their follower bias is three times the floor. The input pairs add
-nothing to the width, as intended, and move the midpoint by 3.7 to 5.9 mV
-sigma.
+and 1.4 V. With every follower at 3 uA the mirror inputs of n2 and p2 give
+1.30 mV at tt and 1.72 mV at ss_cold at 0.1 V, because the n2 XM sits near
+the edge of triode and each input's follower bias reaches the latches as a
+floor. The input pairs add nothing to the width, as intended. The midpoint
+sigma is 3.7 to 5.8 mV, most of it from the input pairs.
 
 At 0.1 V only the p pairs conduct, G halves and every term grows. The three
-largest terms there are the latch devices, the n2 mirror inputs and the p1
-copies.
+largest terms there are the latch devices, the n2 and p2 mirror inputs and
+the p1 copies.
 At 0.1 V the n1 copies carry only the n1 inputs' follower floor (1.5 uA
 each), so their share is a floor term.
 
@@ -762,18 +773,19 @@ What is left
 The row needs every one of 630 samples inside 1.76 to 9.96 mV. With nominal
 widths of 4.9 to 6.1 mV and about 2.5 sigma at the extremes, the width sigma
 must stay near 1.2 mV at every common mode. At tt and 0.1 V the terms above
-add to 5.23 mV2 against 1.44 mV2. The p1 copies (1.81 mV2), the latch devices
-(1.42) and the n1 copies (0.72) make 3.95 mV2, and with all three at zero the
-rest still gives 1.13 mV. At ss_cold and 0.1 V the rest alone is 1.28 mV.
+add to 7.37 mV2 against 1.44 mV2. The p1 copies (1.81 mV2), the latch devices
+(1.69) and the n1 copies (0.72) make 4.23 mV2, and with all three at zero the
+rest still gives 1.77 mV. At ss_cold and 0.1 V the rest alone is 2.21 mV.
 
-Each of those three terms would have to fall by about four times, which at
-the same gm/Id is 16 times the area. At a fixed time constant area is bought
+The rest is above 1.2 mV on its own, so every term would have to fall, the
+three largest by about four times, which at the same gm/Id is 16 times the
+area. At a fixed time constant area is bought
 with current, and 16 times the current of the latch copies and latches
 (about 56 uA at 0.75 V) is far past the 0.65 mW limit. The whole power margin
-(0.36 mW is drawn now) buys about 2 times in those terms and gives near
-1.5 mV at tt and 0.1 V. The offset-chain terms (n2 and p2 inputs, their copies
-and turnarounds, the offset pairs) come next, at 1.0 to 1.2 mV together, and
-count twice.
+(0.44 mW is drawn now) buys less than 2 times in those terms. The
+offset-chain terms (n2 and p2 inputs, their copies and turnarounds, the
+offset pairs and their tails) make the rest, 1.77 mV together at tt and
+0.1 V, and the mirror inputs of n2 and p2 are the largest of them.
 
 The clocked figures add two more items. The step down to the bottom of the
 range needs faster decay of the branches that turn off (more floor current,
@@ -813,16 +825,15 @@ extracted netlist the strip is found by its two nets.
    * - Figure
      - Value
    * - area
-     - 51030 um2
+     - 49844 um2
    * - DRC, LVS
-     - no violation, 143 devices and 16 ports match
+     - no violation, 145 devices and 16 ports match
    * - wiring
-     - 5601 fF
+     - 5570 fF
    * - VDAC to VHOLD coupling
      - 1.13 fF (1.93 fF before the empty tracks)
    * - width at 0.75 V, tt / ss_cold / ff_hot
-     - 5.81 to 6.06 mV over the three corners with VCP2 (5.75 to 6.04 mV with
-       the 3 uA n2 follower, schematic at tt 5.77 mV)
+     - 5.94 to 6.15 mV over the three corners
    * - width change for 1 mV/mm of gate offset in x / y
      - +5.3 / -0.45 uV (flat copy of the drawn device list at tt)
 
