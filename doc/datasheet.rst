@@ -172,7 +172,8 @@ run named in its first line. A row's status reads "met" when every block of
 its bench was simulated from a layout and "met on the schematic" when at least
 one was a schematic, which holds for every converter row while only the
 comparator core is drawn. Where gives the corner, point and sample of the
-worst figure.
+worst figure. active_power is measured at VIN = 0.45 V. Conversions that end
+after fewer decisions draw more.
 
 .. results: begin
 
@@ -504,14 +505,16 @@ about 0.03 LSB is the ramp's own step.
 Under mismatch the window's midpoint moves across the range, because only p1
 conducts near 0.1 V and only n1 near 1.4 V and their offsets are independent.
 Their sigmas are 5.46/sqrt(7 x 0.35) = 3.5 mV (n1) and 10.9/sqrt(24 x 0.35) =
-3.8 mV (p1), so the difference has a sigma of 5.1 mV, or 0.88 LSB. Ten
-samples gave an INL of up to 0.51 LSB in the CI run of commit 35e5748, within
-the 1 LSB stretch limit, but at
-three sigma the difference reaches 2.6 LSB. Holding the INL within 1 LSB
-there needs the difference's sigma near 2 mV, so pairs about 6.5 times larger
-in area. Their gates would then load VDAC with about 6.5 times the present
-pair load, more than the bridge and the termination can absorb (Cu/16), so
-the DAC unit must grow in proportion, with its VREF current.
+3.8 mV (p1), so the difference has a sigma of 5.1 mV, or 0.88 LSB. Ten samples
+gave an INL of up to 0.51 LSB in the CI run of commit 35e5748, within the 1
+LSB stretch limit, but at three sigma the difference reaches 2.6 LSB. These
+are the model's figures, whose thresholds are static. On transistors, mismatch
+samples have converted codes near 0.1 V several codes off, where the latches
+resolve slowly. Holding the INL within 1 LSB there needs the difference's
+sigma near 2 mV, so pairs about 6.5 times larger in area. Their gates would
+then load VDAC with about 6.5 times the present pair load, more than the
+bridge and the termination can absorb (Cu/16), so the DAC unit must grow in
+proportion, with its VREF current.
 
 The window width against common mode (nominal, and the range of the 30
 mismatch samples) at the three corners:
@@ -571,6 +574,7 @@ Known limits
   not met). The wake-up rows are met, but the first decisions after a wake-up
   see a window that is still moving.
 - The input-pair offset is not a common offset: it differs between the n and
-  p pairs, so it moves across the range and sets the INL under mismatch.
+  p pairs, so it moves across the range and sets the model's INL under
+  mismatch.
 - Later work would add a bootstrapped input switch and a trim of the offset
   pairs.

@@ -48,7 +48,8 @@ the divider, the bias and the output stages are still schematics, and the
 control runs as RTL through d_cosim. Rows that are not met stand in
 `signoff/pending` with their best figure. The model and linearity rows come
 from the real-number model, whose parameters are taken from block runs at
-the same corner and sample.
+the same corner and sample. active_power is measured at VIN = 0.45 V.
+Conversions that end after fewer decisions draw more.
 
 <!-- results: begin -->
 
