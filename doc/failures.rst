@@ -757,14 +757,17 @@ Fix: attempt 3. Between the row's points, 16 codes from 4 to 96, each at its
 centre and 0.35 LSB above, with phase_ns 48 and 52 (64 wake-ups a corner)
 stay within one code: 11 wake-ups one code off at ss_cold, 2 at tt and 19
 at ff_hot (``signoff sim signoff/ennbisect.toml wakeup --corner C --at vin=...
---at phase_ns=48,52 --samples 0``, extracted core). Steady-state conversions
-at ss_cold are already one code low at several of those levels.
+--at phase_ns=48,52 --samples 0``, extracted core). The convert bench at
+ss_cold, with PD low throughout, reads three of the same 32 levels one code
+low (the centres of codes 9, 15 and 21).
 
 Every wake-up row is met at the three corners (wakeup_mid now 0 LSB at
 ss_cold). The clamps also shorten the offset taps' wake-up: divider_wake
 came down from 649 to 1153 ns to 295 to 369 ns, and divider_decisions from
-120 to 325 % to 77 to 143 % of LSB/2 (``signoff sim`` of the divider and
-decisions benches, extracted core), both still missed. The cost is active
-power, 0.417 to 0.436 mW at tt, and the p2 inputs' larger floor in the
-window's spread: 30 samples at ss_cold span -1.05 to 10.43 mV at 0.1, 0.75
-and 1.4 V, with sigma 3.10, 1.54 and 2.07 mV.
+120 to 325 % to 74 to 143 % of LSB/2, both still missed (CI run of commit
+2d47b82, extracted core). The cost is active power, 0.417 to 0.436 mW at tt
+(the same CI run), and the p2 inputs' larger floor in the window's spread:
+the sensitivity deck's width sigma at tt and 0.1 V rose from 2.59 to
+2.72 mV (schematic core). In the same CI run 30 samples at ss_cold span
+-1.06 to 10.43 mV over the seven common modes, with sigma 3.10 mV at 0.1 V,
+1.61 mV at 0.7 V and 2.07 mV at 1.4 V.
