@@ -205,11 +205,11 @@ XEQRP RP CLKB RM AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=
 
 * POWER-DOWN CLAMPS
 * The offset pairs' tails are held at the rail beyond their gates, so the
-* pairs are off with no channel. A floating TP2 rose to 1.5 V, and the charge
-* of the inverted p2 channel (5200 um2) held the p2 drains out of regulation
-* for about 1 us after PD.
-XPT2 TP2 PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPN2 TN2 PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pairs are off with no channel. A floating TP2 rose to 1.5 V at ss_cold, and
+* the charge of the inverted p2 channel (5200 um2) held the p2 drains out of
+* regulation for about 1 us after PD.
+XPT2 TP2 PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch, the node is undriven in PD
+XPN2 TN2 PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch, L 0.5 as the other pfet clamps (XK)
 XPD1 LP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD2 LM PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD3 RP PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
