@@ -146,10 +146,10 @@ CI runs `.ci/run`, which builds everything, runs the tests and then
 
 A conversion is the costliest run. One convert run at tt took 40 s of one
 core in the CI run of commit 2d47b82, about 23 s for the transistor
-conversion and the rest for the block runs that feed the model. That CI run
-(clean clone, empty HOME) took 32:15 wall and 211 core-minutes with seven
-sign-off jobs on eight cores, over the plan's 30 minutes and 180
-core-minutes, which stands in the pending list.
+conversion and the rest for the block runs that feed the model. The CI run
+of commit 29df6f7 (clean clone, empty HOME) took 29:14 wall and 192
+core-minutes with seven sign-off jobs on eight cores, within the plan's 30
+minutes but over its 180 core-minutes, which stands in the pending list.
 
 Two targets run outside CI and their results are kept in the notes:
 `make sensitivity` (each comparator device's share of the window's mismatch,
