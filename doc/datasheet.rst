@@ -129,7 +129,9 @@ last high, so when PD falls late in a clock period the conversion starts one
 clock later. A one-shot of about 15 ns in the bias drives the comparator's bias
 lines right after PD falls. In power-down the comparator clamps its offset
 pairs' tails beyond their gates, so those pairs hold no channel charge when
-PD falls.
+PD falls. A one-shot of its own, 22 to 36 ns, then pulls the p2 turnaround's
+diode nodes to AVSS, and each diode brings its node up to its working level
+on its own current, ahead of the p2 mirror gates.
 
 .. list-table::
    :header-rows: 1

@@ -494,3 +494,9 @@ are not covered yet.
      - Offset pairs' tails clamped beyond their gates in power-down; p2
        followers at 3 uA.
      - wakeup_low, every corner.
+   * - DR36
+     - Two codes low after wake-up at code 33
+     - At ss_cold 0.193359 V converted to 31 at phase_ns 48.
+     - serious
+     - A one-shot pulls the p2 turnaround diode nodes to AVSS after PD.
+     - wakeup_low with 0.193359 V, every corner.

@@ -771,3 +771,70 @@ the sensitivity deck's width sigma at tt and 0.1 V rose from 2.59 to
 2.72 mV (schematic core). In the same CI run 30 samples at ss_cold span
 -1.06 to 10.43 mV over the seven common modes, with sigma 3.10 mV at 0.1 V,
 1.61 mV at 0.7 V and 2.07 mV at 1.4 V.
+
+First code after wake-up two codes low at code 33, ss_cold
+----------------------------------------------------------
+
+After the clamps above, 0.193359 V (code 33) still converted to 31 at ss_cold
+with PD falling 2 ns before a falling CLK edge (phase_ns 48, EOC 354 ns after
+PD), and to 32 at phase_ns 52 (``signoff sim signoff/ennbisect.toml wakeup
+--corner ss_cold --at vin=0.193359 --at phase_ns=48,52``, extracted core). The
+schematic core gave 33 at both phases. At the third decision (midpoint 31)
+HL read high and HR low, so the conversion ended there. A threshold that is
+still moving at an early decision costs two codes only for an input about two
+LSB above that decision's midpoint, and of such codes wakeup_low held only 17,
+which is decided one decision later. The point is now in wakeup_low.
+
+Cause. With no current in power-down the four p2 turnaround diode nodes
+(DTP2A_L to DTP2B_R, each a W 20 L 10 diode and its W 20 L 10 copy, about
+3.4 pF) rest near AVDD less a threshold, 1.08 V at ss_cold against 0.30 V
+working. They slew down only once the p2 mirror gates, held at AVSS in
+power-down and charged by the 3 uA followers, pass threshold about 100 ns
+after PD, and they reached their level about 250 ns after PD. Whatever makes
+the a and b sides differ during that 0.8 V slew builds up in it. In the
+extracted core the PD and VNR tracks run beside the DP2A, DP2B and GP2A tracks
+and kick the floating a and b nodes differently as PD falls (GP2B - GP2A
+12 mV at 40 ns, 0 on the schematic). The a-b difference of the diode nodes
+reached 38 to 49 mV at 200 ns and was still 13.5 mV at the third decision,
+against 4.6 mV settled. Runs on copies of the extracted run deck, outside the
+project, at the failing point (ss_cold, phase_ns 48):
+
+- The core's PD held low through the power-down, with the bias, the divider
+  and the output stages gated as usual: code 32, the third decision right.
+- The 8 fF between the PD and DP2A tracks removed from the extracted netlist:
+  code 32. With the VNR couplings also removed the a-b difference at 340 ns
+  was 8.4 mV. With every coupling from the p2 chain's nets to other nets moved
+  to AVSS, as ideal shields would, it was still 10.7 mV: the slew turns the
+  extracted wiring's load differences into an a-b error as well, so track
+  order alone is not the fix.
+- The four nodes clamped to AVSS in power-down: code 32, differences of 3 to
+  5 mV from 300 ns on. The diodes then conduct fully in power-down, so this
+  only showed where the fault lies.
+
+Attempts, each at the failing point:
+
+1. An ideal pulse of 20 or 50 ns after PD falls, on a W 1 L 0.15 switch from
+   each node to AVSS: code 32 at both lengths, differences 3.2 to 4.7 mV at
+   345 ns.
+2. The same switches with their own RC one-shot in the extracted netlist
+   (res_high_po of l = 60 and a W 4 L 8 gate capacitor, a pulse of 17 ns at
+   ss_cold): code 32.
+3. Drawn and extracted: XWR (l = 60) charges the gate capacitor XWC (W 4
+   L 12) from PDB, the inverter XWIP/XWIN gives PDLB, and while PDLB is high
+   after PD falls the four XWS (W 1 L 0.15) pull the nodes through XWT
+   (W 4 L 0.15, gate PDB, off in power-down). The pulse is 22 ns at ff_hot,
+   26 ns at tt and 36 ns at ss_cold, and the nodes go to 0.05 to 0.11 V.
+
+Fix: attempt 3. The failing point converts to 32 at phase_ns 48 and 52 at
+ss_cold, as the convert bench does with PD low throughout (32, code error 1),
+and every wake-up row is met at ss_cold (wakeup_low one code at worst). Runs
+between the points at ss_cold, 20 levels (codes 5, 9, 17, 33 and 65, each
+0.2 and 0.4 LSB either side) at phase_ns 47 and 48, and at tt and ff_hot at
+phase_ns 48, stay within one code. At the crossing ss, -40 C, 1.62 V with
+low passives, 0.191602, 0.193359, 0.19541, 0.099609 and 0.046875 V at
+phase_ns 47, 48 and 52 convert exactly. Codes 193, 225, 241 and 249 at
+ss_cold, phase_ns 48, each two LSB above a midpoint on the way up, read one
+code high before and after the change. powerdown_current at ff_hot is
+11.64 nA (10.75 nA before). The core grows to 51789 um2 (49844 um2 before)
+for the nine devices and three tracks. The runs are ``signoff sim`` with the
+extracted core and schematic neighbours.

@@ -24,7 +24,11 @@ settle, and decide in the low half. Each latch node has a PD clamp, so in
 power-down all four nodes sit at AVSS and both output stages read a defined
 state. In power-down the offset pairs' tails are also clamped beyond their
 gates (TP2 to AVSS, TN2 to AVDD), so the pairs hold no channel charge when PD
-falls.
+falls. For 22 to 36 ns after PD falls, a one-shot of the core (XWR, XWC and
+the inverter XWIP, XWIN) pulls the four p2 turnaround diode nodes to AVSS
+through XWS and XWT. Each diode then brings its node up on its own current,
+so the nodes do not slew 0.8 V down behind the p2 mirror gates, which built
+an a-b error that lasted to the third decision (failure notes).
 
 The figures in the design sections below are from schematic runs with
 estimated wire loads, made before the core was drawn. The Layout section at
@@ -625,8 +629,10 @@ The share of each device group comes from the sensitivity deck, which puts
 threshold shift by the kit's sigma for that device. Width sigma in mV,
 root-sum-square within each group, at 0.1, 0.75 and 1.4 V, with every
 follower at 3 uA (``make sensitivity`` at each corner, schematic core as it
-stands in ``cells/window_core.spice``). The tail clamps XPT2 and XPN2 fall in
-none of the script's groups and are listed as other:
+stood before the wake-up pull-down was added). The tail clamps XPT2 and XPN2
+fall in none of the script's groups and are listed as other. The wake-up
+pull-down (XWR to XWT) was not in this run; it would fall under other as well,
+and its switches are off while the core decides:
 
 =============================  ======  =======  ======  ======  =======  ======  ======  =======  ======
 Group                          tt 0.1  tt 0.75  tt 1.4  ss 0.1  ss 0.75  ss 1.4  ff 0.1  ff 0.75  ff 1.4
@@ -810,7 +816,8 @@ n devices below, in six columns:
   (VDAC) halves on one gate bar and one strap,
 - the mirror inputs of n1 and n2, each between its L and R copies,
 - the latches as L R R L, diodes in one tier and cross-coupled devices in the
-  next, with the p1 and p2 turnarounds above them,
+  next, their switches in a third and the wake-up one-shot in a fourth, with
+  the p1 and p2 turnarounds above them,
 - n2 as A B B A A B B A and p2 in two rows of eight (A B B A A B B A over
   B A A B B A A B), with dummies at the row ends.
 
@@ -825,17 +832,18 @@ extracted netlist the strip is found by its two nets.
    * - Figure
      - Value
    * - area
-     - 49844 um2
+     - 51789 um2
    * - DRC, LVS
-     - no violation, 145 devices and 16 ports match
+     - no violation, 148 devices and 16 ports match
    * - wiring
-     - 5570 fF
+     - 5841 fF
    * - VDAC to VHOLD coupling
      - 1.13 fF (1.93 fF before the empty tracks)
    * - width at 0.75 V, tt / ss_cold / ff_hot
      - 5.94 to 6.15 mV over the three corners
    * - width change for 1 mV/mm of gate offset in x / y
-     - +5.3 / -0.45 uV (flat copy of the drawn device list at tt)
+     - +5.3 / -0.45 uV (flat copy of the drawn device list at tt, before the
+       wake-up pull-down widened the fourth column by 8.8 um)
 
 With the drawn core in the converter configuration (CI run of commit 282339c,
 30 samples) the width spans 0.16 to 8.16 mV at tt, -2.31 to 10.31 mV at
