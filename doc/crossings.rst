@@ -536,3 +536,78 @@ commit 79b99ec). The other benches were not run again at the crossings.
   every other crossing gave 1.70 ns or more. The pull-down is now L 3, which
   gives 1.73 ns at ff, -40 C, 1.98 V, and the project row output_clamp_cold
   holds that case.
+
+Wake-up pull-down of the p2 turnaround
+--------------------------------------
+
+After the comparator got its wake-up pull-down of the p2 turnaround (failure
+notes), the hold and wakeup benches were run again at the twelve crossings on
+the tree of commit 191a40d (``signoff sim crossings/crossings.toml hold
+--corner C --samples 0`` and ``make -j 3 crossings CROSSING_BENCHES=wakeup
+JOBS=2``, extracted core). The other benches were not run again.
+
+The pedestal, and the held 1.5 V after 800 ns, in LSB (the second figure of a
+cell is at 1.62 V where the crossing's own supply is 1.98 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - hold_pedestal
+     - hold_fullscale
+   * - ff_hot_low
+     - 0.113
+     - -0.004
+   * - ss_hot_low
+     - 0.094
+     - 0.000
+   * - ff_cold_high
+     - -0.191, 0.202
+     - 0.173, 0.201
+   * - ss_cold_high
+     - -0.185, -0.112
+     - 0.051, 0.077
+   * - ss_cold_low_rc
+     - 0.189
+     - 0.143
+   * - ss_hot_low_rc
+     - 0.168
+     - 0.044
+   * - ff_cold_high_rc
+     - -0.130
+     - 0.126
+   * - ff_hot_high_rc
+     - -0.078
+     - -0.036
+   * - sf_cold
+     - 0.154
+     - 0.093
+   * - sf_hot
+     - 0.132
+     - 0.008
+   * - fs_cold
+     - 0.150
+     - 0.150
+   * - fs_hot
+     - 0.069
+     - -0.207
+
+The pedestal misses the 0.15 LSB budget at six crossings, sf_cold and fs_cold
+added to the four of the pedestal trim, and the held full scale at three,
+fs_cold added. The pull-down's three tracks raised the upper row by 2.1 um,
+and VHOLD's coupling to TP1, DP1A, CLKB and AVDD grew by 0.12 fF each.
+
+All 72 wake-up row lines were met (wakeup_time, wakeup_code, wakeup_mid,
+wakeup_phase, wakeup_phase_time and wakeup_low at the nine points of each
+crossing). The slowest wake-up was 952.4 ns, every run at 0 V gave 0 and
+every run at 1.494141 V gave 255, and 0.744141 V gave 127 or 128. The points
+0.046875, 0.099609 and 0.193359 V at phase_ns 48 and 52 were run as well
+(``signoff sim crossings/crossings.toml wakeup --corner C --samples 0 --at
+vin=0.046875,0.099609,0.193359 --at phase_ns=48,52``). All stayed within one
+code but one: at fs_hot (fs, 85 C, 1.62 V) 0.193359 V at phase_ns 48 gave 31,
+two codes low, as it did on the core before the pull-down. There PBIAS stays
+below 0.1 V for 150 ns after PD, where the bias's wake-up boost left it, and
+is still 39 mV below its level at the third decision (0.378 V against
+0.417 V), so every p-type source in the core still runs high, while the p2
+turnaround's a-b differences (2.3 and 2.4 mV) are already near their settled
+4 to 6 mV. The case is in the pending list.

@@ -837,4 +837,19 @@ ss_cold, phase_ns 48, each two LSB above a midpoint on the way up, read one
 code high before and after the change. powerdown_current at ff_hot is
 11.64 nA (10.75 nA before). The core grows to 51789 um2 (49844 um2 before)
 for the nine devices and three tracks. The runs are ``signoff sim`` with the
-extracted core and schematic neighbours.
+extracted core and schematic neighbours. The three tracks raise the upper
+row by 2.1 um, and VHOLD's coupling to TP1, DP1A, CLKB and AVDD grew by
+0.12 fF each. The hold bench at the twelve crossings then reads the pedestal
+and the held full scale up to 0.010 LSB away from their earlier figures
+(fs_hot's full scale 0.008 LSB nearer zero), and it now also misses at
+sf_cold (pedestal 0.154 LSB) and fs_cold (pedestal 0.150 LSB, full scale
+0.150 LSB) (crossings notes).
+
+The same points run at the twelve crossings (crossings notes) stay within one
+code but one: at fs, 85 C, 1.62 V, 0.193359 V at phase_ns 48 still converts
+to 31, as it did before the pull-down. There the cause is not the
+comparator's power-down state: PBIAS stays below 0.1 V for 150 ns after PD,
+where the bias's wake-up boost leaves it at slow pfets, and is still 39 mV
+low at the third decision, while the p2 turnaround's a-b differences are
+already near their settled values. The bias cell is not changed here, and
+the case stands in the pending list.
