@@ -845,8 +845,8 @@ and the held full scale up to 0.010 LSB away from their earlier figures
 sf_cold (pedestal 0.154 LSB) and fs_cold (pedestal 0.150 LSB, full scale
 0.150 LSB) (crossings notes).
 
-The same points run at the twelve crossings (crossings notes) stay within one
-code but one: at fs, 85 C, 1.62 V, 0.193359 V at phase_ns 48 still converts
+0.046875, 0.099609 and 0.193359 V at phase_ns 48 and 52, run at the twelve
+crossings (crossings notes), stay within one code but one: at fs, 85 C, 1.62 V, 0.193359 V at phase_ns 48 still converts
 to 31, as it did before the pull-down. There the cause is not the
 comparator's power-down state: PBIAS stays below 0.1 V for 150 ns after PD,
 where the bias's wake-up boost leaves it at slow pfets, and is still 39 mV
