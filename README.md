@@ -147,7 +147,7 @@ CI runs `.ci/run`, which builds everything, runs the tests and then
 A conversion is the costliest run. One convert run at tt took 40 s of one
 core in the CI run of commit 2d47b82, about 23 s for the transistor
 conversion and the rest for the block runs that feed the model. The CI run
-of commit ba71d01 (clean clone, empty HOME) took 47:10 wall and 312
+of commit 9821c40 (clean clone, empty HOME) took 41:09 wall and 275
 core-minutes with seven sign-off jobs on eight cores, over the plan's 30
 minutes and 180 core-minutes, which stands in the pending list.
 
