@@ -204,18 +204,18 @@ XEQR RP EQ RM AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.5
 XEQRP RP CLKB RM AVDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WAKE-UP PULL-DOWN OF THE P2 TURNAROUND
-* With no current in power-down the p2 turnaround diodes rest near AVDD less a
-* threshold, 0.8 V above their working level at ss_cold, and a slew of their
-* 3.4 pF behind the rising p2 gates still left the a-b difference three times
-* its settled value at the third decision. For 22 to 36 ns after PD falls,
+* With no current in power-down the p2 turnaround diodes rest about 0.6 V
+* above their working level at ss_cold (0.92 V against 0.30 V), and a slew of
+* their 3.4 pF behind the rising p2 gates would carry an a-b error to the
+* third decision. For 22 to 36 ns after PD falls,
 * until PDL has charged through XWR, the XWS switches pull the four nodes to
 * AVSS, and each diode brings its node back up on its own current before the
 * p2 gates arrive. In power-down the XWS join the four nodes on WN, and XWT
 * is off, so no current flows there.
 XWR PDB PDL AVSS sky130_fd_pr__res_high_po_0p35 l=60 ; about 60 kOhm, with XWC a pulse of 22 ns (ff_hot) to 36 ns (ss_cold)
 XWC AVSS PDL AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate as the delay capacitor, about 0.4 pF
-XWIP PDLB PDL AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XWIN PDLB PDL AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWIP PDLB PDL AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XLIP of the bias's one-shot: a pfet of L 0.15 leaks 37 nA at ff_hot
+XWIN PDLB PDL AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XLIN of the bias's one-shot
 XWSAL DTP2A_L PDLB WN AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes its node to 0.05 to 0.11 V within the pulse
 XWSAR DTP2A_R PDLB WN AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWSBL DTP2B_L PDLB WN AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -27,8 +27,9 @@ gates (TP2 to AVSS, TN2 to AVDD), so the pairs hold no channel charge when PD
 falls. For 22 to 36 ns after PD falls, a one-shot of the core (XWR, XWC and
 the inverter XWIP, XWIN) pulls the four p2 turnaround diode nodes to AVSS
 through XWS and XWT. Each diode then brings its node up on its own current,
-so the nodes do not slew 0.8 V down behind the p2 mirror gates, which built
-an a-b error that lasted to the third decision (failure notes).
+so the nodes do not slew down from their rest level behind the p2 mirror
+gates, which built an a-b error that lasted to the third decision (failure
+notes).
 
 The figures in the design sections below are from schematic runs with
 estimated wire loads, made before the core was drawn. The Layout section at
